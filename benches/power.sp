@@ -1,0 +1,30 @@
+power: whole modulator converting a -3 dBFS 1 kHz tone
+.include $ROOT/circuits/modulator.spice
+.include $ROOT/benches/sac_logic.inc
+.include $ROOT/benches/supply.inc
+.include $ROOT/benches/chip.inc
+
+* tone: 0.566 V peak differential
+vinp_source vinp_s 0 sin(0.9 0.2828 1k)
+rinp vinp_s vinp 1k
+vinn_source vinn_s 0 sin(0.9 -0.2828 1k)
+rinn vinn_s vinn 1k
+
+vreset reset_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
+rreset reset_s rst 1k
+
+.save v(vdd_s) i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
+.tran 50n 128u
+
+.control
+run
+* Averages over cycles 8 to 63, after reset and start-up. Each source's own power counts, and
+* a reference that sinks charge is counted as drawing it, since its buffer burns supply either way.
+meas tran supply_w avg par('-v(vdd_s)*i(vsupply)') from=16u to=128u
+meas tran refp_w avg par('-1.3*i(vrefp_source)') from=16u to=128u
+meas tran refn_w avg par('-0.5*i(vrefn_source)') from=16u to=128u
+meas tran cm_w avg par('-0.9*i(vcm_source)') from=16u to=128u
+let power_uw = 1e6*(abs(supply_w) + abs(refp_w) + abs(refn_w) + abs(cm_w))
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,70 @@
+* ota1: two-stage Miller OTA of the first integrator, switched-capacitor CMFB
+
+* The input pair is NMOS lvt at vcm (0.9 V). In this kit a lvt NMOS of 40 um2 has about the
+* same in-band flicker as a lvt PMOS of the same area, so the PMOS pair at vrefn would buy no
+* noise, while the NMOS pair sits at the output common mode and needs nothing special in reset.
+* ibias2 sinks 5 uA from the bias pin of ota2.
+
+.subckt ota1 sump sumn outp outn vcm ibias ibias2 p1 p1b p2 p2b vdd vss
+
+* bias receiver and mirrors (10 uA in)
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbias2 ibias2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* input pair, 6 uA a side
+xm1 o1n sump tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 o1p sumn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* first-stage loads, steered by the CMFB through an inverting mirror
+* The SC CMFB can only move ctrl in step with the output common mode, and every direct path
+* into the first stage has the wrong sign, so xmcm and xmcd invert it once.
+xm3 o1n pcm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4 o1p pcm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcm pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, 12 uA a side
+xm6p outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm6n outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm7p outp ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm7n outn ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Miller compensation with nulling resistor
+xrzp o1p czp vss sky130_fd_pr__res_high_po w=0.35 l=12
+xrzn o1n czn vss sky130_fd_pr__res_high_po w=0.35 l=12
+xccp czp outp sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xccn czn outn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* CMFB sense capacitors
+xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* CMFB refresh capacitors, on vcm and ibias in phase 1, across the sense capacitors in phase 2
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs1tp rtp vcm p1 p1b vdd vss ota1_switch
+xs1tn rtn vcm p1 p1b vdd vss ota1_switch
+xs1bp rbp ibias p1 p1b vdd vss ota1_switch
+xs1bn rbn ibias p1 p1b vdd vss ota1_switch
+xs2tp rtp outp p2 p2b vdd vss ota1_switch
+xs2tn rtn outn p2 p2b vdd vss ota1_switch
+xs2bp rbp ctrl p2 p2b vdd vss ota1_switch
+xs2bn rbn ctrl p2 p2b vdd vss ota1_switch
+
+* wire estimate
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+cwo1p o1p vss 5f
+cwo1n o1n vss 5f
+cwtail tail vss 3f
+cwctrl ctrl vss 3f
+cwpcm pcm vss 3f
+
+.ends ota1
+
+* transmission gate of the CMFB
+.subckt ota1_switch a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends ota1_switch

@@ -1,0 +1,1 @@
+"""Measurements and model support for the nuthatch-sdm modulator."""

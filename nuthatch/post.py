@@ -1,0 +1,134 @@
+"""Figures of the whole-circuit benches, from the per-cycle table that each deck writes.
+
+Run by signoff after each deck run: python3 -m nuthatch.post BENCH [options]. It reads
+samples.txt in $SIGNOFF_DIR and prints 'name = number' lines. Any missing or garbled input
+ends it with an error, so the run fails rather than passes.
+
+Cycle n spans [n T, (n + 1) T). Phase 1 is the first half, and the comparator decides as it
+ends, so the integrator outputs are read at 0.9 T (steady, before the decision) and the bit at
+0.75 T (latched, well inside phase 2). Reset is released inside phase 1 of cycle 1, which is
+therefore the first cycle that integrates, with a cleared debt register.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bitstream, loopcheck, spectrum
+from .waves import WaveError, at_times, read_table
+
+FULL_SCALE = 0.8
+STATE_OFFSET = 0.45
+BIT_OFFSET = 0.75
+
+
+def segment(table, args, first, count, vdd):
+    """Bits, then full-scale u1, u2 and input and the two common modes for cycles first .. first + count (one longer)."""
+    period = args.period
+    bit_times = bitstream.cycle_times(first, count, period, BIT_OFFSET * period)
+    state_times = bitstream.cycle_times(first, count + 1, period, STATE_OFFSET * period)
+    bits = bitstream.decide(at_times(table, "bit", bit_times), vdd)
+    u1p, u1n, u2p, u2n, inp, inn = (at_times(table, name, state_times) for name in ("u1p", "u1n", "u2p", "u2n", "inp", "inn"))
+    differential = lambda positive, negative: (positive - negative) / FULL_SCALE
+    return bits, differential(u1p, u1n), differential(u2p, u2n), differential(inp, inn), (u1p + u1n) / 2, (u2p + u2n) / 2
+
+
+def step_figures(table, args, first, count, vdd):
+    """Loop-equation step errors from cycle 1 of a segment, leaving out its settling cycles."""
+    bits, u1, u2, inputs, *_ = segment(table, args, first, count, vdd)
+    return loopcheck.step_errors(u1, u2, bits, inputs, skip=args.settle)
+
+
+def dcmean(table, args, vdd):
+    bits, *_ = segment(table, args, 1 + args.settle, args.count, vdd)
+    error1, error2 = step_figures(table, args, 1, args.settle + args.count, vdd)
+    print(f"mean = {bits.mean():.6f}")
+    print(f"mean_error = {bitstream.mean_error(bits, args.input):.6f}")
+    print(f"step1_error_pct = {error1:.4f}")
+    print(f"step2_error_pct = {error2:.4f}")
+    print(f"step_error_pct = {max(error1, error2):.4f}")
+
+
+def transfer(table, args, vdd):
+    pairs, worst_step = [], 0.0
+    for index, level in enumerate(args.levels):
+        start = index * args.segment_cycles
+        bits, *_ = segment(table, args, start + 1 + args.settle, args.count, vdd)
+        pairs.append((level, bits))
+        print(f"mean_{index} = {bits.mean():.6f}")
+        worst_step = max(worst_step, *step_figures(table, args, start + 1, args.settle + args.count, vdd))
+    error, level = bitstream.transfer_error(pairs)
+    print(f"max_error = {error:.6f}")
+    print(f"worst_input = {level:g}")
+    print(f"step_error_pct = {worst_step:.4f}")
+
+
+def startup(table, args, vdd):
+    first = args.first
+    count = int((table["time"][-1] / args.period) - first - 1)
+    if count <= 8:
+        raise WaveError(f"only {count} cycles after the ramp")
+    bits, _, _, _, common1, common2 = segment(table, args, first, count, vdd)
+    cycles = bitstream.startup_cycles(common1[:-1], common2[:-1], bits, args.vcm)
+    print(f"cycles = {cycles}")
+
+
+def tone(table, args, vdd):
+    bits, u1, *_ = segment(table, args, 1 + args.settle, args.count, vdd)
+    found = spectrum.analyse(bits, 1 / args.period, args.tone_bin)
+    print(f"sndr_db = {found['sndr_db']:.2f}")
+    print(f"signal_dbfs = {found['signal_dbfs']:.2f}")
+    for order, level in sorted(found["harmonics_dbc"].items()):
+        print(f"hd{order}_dbc = {level:.2f}")
+    print(f"u1_peak_fs = {np.abs(u1).max():.4f}")
+
+
+def demo(table, args, vdd):
+    bits, u1, u2, inputs, *_ = segment(table, args, 1, args.count, vdd)
+    error1, error2 = loopcheck.step_errors(u1, u2, bits, inputs, skip=args.settle)
+    print(f"cycles = {bits.size}")
+    print(f"mean = {bits.mean():.4f}")
+    print(f"input_mean = {inputs[:-1].mean():.4f}")
+    print(f"u1_peak_fs = {np.abs(u1).max():.4f}")
+    print(f"u2_peak_fs = {np.abs(u2).max():.4f}")
+    print(f"step1_error_pct = {error1:.4f}")
+    print(f"step2_error_pct = {error2:.4f}")
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m nuthatch.post")
+    parser.add_argument("bench", choices=["dcmean", "transfer", "startup", "tone", "demo"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--table", default="samples.txt")
+    parser.add_argument("--period", type=float, default=2e-6)
+    parser.add_argument("--settle", type=int, default=32)
+    parser.add_argument("--count", type=int, default=128)
+    parser.add_argument("--input", type=float, default=0.5)
+    parser.add_argument("--levels", type=lambda text: [float(item) for item in text.split(",")], default=[-0.85, -0.25, 0.25, 0.85])
+    parser.add_argument("--segment-cycles", type=int, default=162)
+    parser.add_argument("--first", type=int, default=0, help="start-up: first cycle after the supply ramp")
+    parser.add_argument("--tone-bin", type=int, default=8)
+    parser.add_argument("--vcm", type=float, default=0.9)
+    parser.add_argument("--vdd", type=float, default=None)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    try:
+        if vdd is None:
+            raise WaveError("no supply given: set SIGNOFF_VDD or --vdd")
+        table = read_table(Path(args.dir) / args.table)
+        {"dcmean": dcmean, "transfer": transfer, "startup": startup, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
+    except (WaveError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

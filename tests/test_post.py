@@ -1,0 +1,88 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nuthatch import post
+import idealloop
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 2e-6
+
+
+def write_table(folder, segments, vdd=1.8, unit3=1.0):
+    """A per-cycle table as the decks write it, from the ideal loop. Each segment is a reset cycle and count active ones."""
+    rows = []
+    cycle = 0
+    for level, count in segments:
+        u1, u2, bits = idealloop.run(np.full(count, level), unit3=unit3)
+        states = [(0.0, 0.0, 1)] + [(u1[index], u2[index], bits[index]) for index in range(count)]
+        for first, second, bit in states:
+            for share in (0.1, 0.45, 0.75, 0.95):
+                rows.append(((cycle + share) * PERIOD, vdd if bit > 0 else 0.0,
+                             0.9 + 0.4 * first, 0.9 - 0.4 * first, 0.9 + 0.4 * second, 0.9 - 0.4 * second,
+                             0.9 + 0.4 * level, 0.9 - 0.4 * level))
+            cycle += 1
+    path = Path(folder) / "samples.txt"
+    with path.open("w") as out:
+        out.write("time bit u1p u1n u2p u2n inp inn\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.strip().splitlines())}
+
+
+def test_dcmean_on_an_ideal_loop(tmp_path, capsys):
+    write_table(tmp_path, [(0.5, 161)])
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["mean_error"] < 0.02
+    assert found["step_error_pct"] < 1e-3
+
+
+def test_dcmean_sees_a_dead_unit_three(tmp_path, capsys):
+    write_table(tmp_path, [(0.5, 161)], unit3=0.0)
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["mean_error"] < 0.04
+    assert found["step2_error_pct"] > 2.0
+
+
+def test_transfer_worst_level(tmp_path, capsys):
+    levels = [-0.85, -0.25, 0.25, 0.85]
+    write_table(tmp_path, [(level, 161) for level in levels])
+    assert post.main(["transfer", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["max_error"] < 0.04
+    assert found["mean_0"] == pytest.approx(-0.85, abs=0.04)
+    assert found["mean_3"] == pytest.approx(0.85, abs=0.04)
+
+
+def test_transfer_catches_levels_in_the_wrong_order(tmp_path, capsys):
+    write_table(tmp_path, [(level, 161) for level in (0.85, 0.25, -0.25, -0.85)])
+    assert post.main(["transfer", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["max_error"] > 1.0
+
+
+def test_missing_table_fails(tmp_path):
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_garbled_table_fails(tmp_path):
+    shutil.copy(CASES / "garbled_samples.txt", tmp_path / "samples.txt")
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_short_table_fails(tmp_path):
+    write_table(tmp_path, [(0.5, 40)])
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    write_table(tmp_path, [(0.5, 161)])
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["dcmean", "--dir", str(tmp_path)]) == 1
