@@ -26,3 +26,14 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk rst trim4 trim3 trim2 trim1 trim0
 * the decimation filter's input on the bitstream
 xfilterinput bit 0 0 vdd vdd bit_filter sky130_fd_sc_hd__inv_1
 cfilterwire bit_filter 0 5f
+
+* tolerances of the whole-circuit runs
+* 10 uV and 100 pA are far below the 4 mV that a step error of 0.5 % of full scale means, and
+* save a quarter of the run time.
+.option vntol=1e-5 abstol=1e-10
+
+* charge-held CMFB node
+* The operating point leaves the CMFB node of ota1 anywhere between the rails, and near
+* mid-rail it holds ota1 latched low in reset. From 0 V ota1 starts with its outputs high and
+* the CMFB recovers in a few cycles.
+.ic v(xdut.xota1.ctrl)=0

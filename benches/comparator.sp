@@ -1,68 +1,58 @@
-comparator: decision delay, hysteresis and 1 mV decisions
+comparator: decision delay, hysteresis and offset by bisection
+.include $ROOT/circuits/comparator.spice
 
-* supply and strobe
-vsupply vdd 0 {vdd}
-vstrobe strobe_src 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
-rstrobe strobe_src strobe 500
+* The regenerative decision near balance amplifies the solver's tolerance, and at the
+* default reltol the bisection reads about 9 mV of hysteresis that is not in the circuit.
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
-* differential input about vcm
+* supply
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 0.5
+
+* strobe through the clock generator's kind of driver
+vstrobe strobe_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
+rstrobe strobe_s strobe_in 200
+xstrobebuffer strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
+
+* differential input about vcm from the second OTA
 * Each run rewrites these sources, changing the input while the comparator precharges.
-vinp inp_src 0 pwl(0 0.9 1 0.9)
-vinn inn_src 0 pwl(0 0.9 1 0.9)
-rinp inp_src inp 2k
-rinn inn_src inn 2k
-
-* integrator output capacitance
+vinp inp_s 0 pwl(0 0.9 1 0.9)
+vinn inn_s 0 pwl(0 0.9 1 0.9)
+rinp inp_s inp 2k
+rinn inn_s inn 2k
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 xdut inp inn strobe bit bitb vdd 0 comparator
 
-* DAC switch gates of both integrators
-xcbit bit 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcbitb bitb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* loads: DAC gates of both integrators, the SAC logic's input buffer and the wiring
+xgatep1 bit vdd 0 0 vdd vdd gatep1 sky130_fd_sc_hd__nand2_1
+xgatep2 bit vdd 0 0 vdd vdd gatep2 sky130_fd_sc_hd__nand2_1
+xgaten1 bitb vdd 0 0 vdd vdd gaten1 sky130_fd_sc_hd__nand2_1
+xgaten2 bitb vdd 0 0 vdd vdd gaten2 sky130_fd_sc_hd__nand2_1
+xlogicinput bit 0 0 vdd vdd bit_logic sky130_fd_sc_hd__buf_2
+xwirebit bit 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xwirebitb bitb 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 .control
-save v(strobe) v(bit) v(vdd)
-
-* delay with 1 mV after a decision the other way
-* Decisions at 1, 3 and 5 us take -20 mV, +1 mV and -1 mV.
-alter @vinp[pwl] = [ 0 0.89 2.2u 0.89 2.21u 0.9005 4.2u 0.9005 4.21u 0.8995 ]
-alter @vinn[pwl] = [ 0 0.91 2.2u 0.91 2.21u 0.8995 4.2u 0.8995 4.21u 0.9005 ]
-tran 0.1n 6u 0 1n
-let half = 0.5*v(vdd)[0]
-meas tran rise_delay trig v(strobe) val=$&half rise=1 td=2.5u targ v(bit) val=$&half rise=1 td=2.5u
-meas tran fall_delay trig v(strobe) val=$&half rise=1 td=4.5u targ v(bit) val=$&half fall=1 td=4.5u
-meas tran bit_after_plus find v(bit) at=4.9u
-meas tran bit_after_minus find v(bit) at=5.9u
-if length(rise_delay) gt 0 & length(fall_delay) gt 0
-  let delay = rise_delay
-  if fall_delay gt delay
-    let delay = fall_delay
-  end
-  let delay_ns = delay*1e9
-  echo "delay_ns = $&delay_ns"
-  if bit_after_plus gt half & bit_after_minus lt half
-    echo "decides_ok = 1"
-  end
-end
+save v(strobe) v(bit) v(bitb) v(vdd)
 
 * trip points by bisection
-* Each trial makes one decision at -20 mV (or +20 mV) and then one at the trial input.
-* The search state is kept in variables because every run opens a new plot.
-set half = $&half
+* Each trial makes one decision at -40 mV (or +40 mV) and then one at the trial input,
+* searching +-20 mV. The search state is kept in variables because every run opens a
+* new plot.
 set direction = 0
 while $direction < 2
-  let value = 5m*(2*$direction - 1)
+  let value = 20m*(2*$direction - 1)
   set below = $&value
   let value = -value
   set above = $&value
-  let value = 0.9 + 0.01*(2*$direction - 1)
+  let value = 0.9 + 0.02*(2*$direction - 1)
   set pre_p = $&value
   let value = 1.8 - value
   set pre_n = $&value
   set step = 0
-  while $step < 12
+  while $step < 14
     let trial = ($below + $above)/2
     let test_p = 0.9 + trial/2
     let test_n = 0.9 - trial/2
@@ -70,8 +60,9 @@ while $direction < 2
     alter @vinp[pwl] = [ 0 $pre_p 2.2u $pre_p 2.21u $&test_p ]
     alter @vinn[pwl] = [ 0 $pre_n 2.2u $pre_n 2.21u $&test_n ]
     tran 0.1n 4u 0 1n
+    let half = 0.5*v(vdd)[0]
     meas tran bit_trial find v(bit) at=3.9u
-    let flipped = bit_trial gt $half
+    let flipped = bit_trial gt half
     if $direction > 0
       let flipped = 1 - flipped
     end
@@ -80,7 +71,7 @@ while $direction < 2
     else
       set below = $trial
     end
-    destroy
+    destroy all
     let value = $step + 1
     set step = $&value
   end
@@ -89,8 +80,66 @@ while $direction < 2
   let value = $direction + 1
   set direction = $&value
 end
-let hysteresis_mv = ($trip_0 - $trip_1)*1e3
+
+* A trip point at the edge of the search means that the search did not bracket it.
+let trips = vector(2)
+let trips[0] = $trip_0
+let trips[1] = $trip_1
+if vecmax(abs(trips)) gt 19.9m
+  echo "comparator: a trip point is outside +-20 mV, no figures"
+  quit 1
+end
+let hysteresis_mv = (trips[0] - trips[1])*1e3
+let offset_mv = (trips[0] + trips[1])/2*1e3
 echo "hysteresis_mv = $&hysteresis_mv"
+echo "offset_mv = $&offset_mv"
+
+* delay with 1 mV of overdrive past each trip point, after a decision the other way
+* Decisions at 1, 3 and 5 us take -40 mV, 1 mV above the rising trip point and 1 mV
+* below the falling one. A rising output counts as valid at 90% of the supply and a
+* falling one at 10%.
+let plus = trips[0] + 1m
+let minus = trips[1] - 1m
+let plus_p = 0.9 + plus/2
+let plus_n = 0.9 - plus/2
+let minus_p = 0.9 + minus/2
+let minus_n = 0.9 - minus/2
+alter @vinp[pwl] = [ 0 0.88 2.2u 0.88 2.21u $&plus_p 4.2u $&plus_p 4.21u $&minus_p ]
+alter @vinn[pwl] = [ 0 0.92 2.2u 0.92 2.21u $&plus_n 4.2u $&plus_n 4.21u $&minus_n ]
+tran 0.1n 6u 0 1n
+let half = 0.5*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let strobe_plus = -1
+let strobe_minus = -1
+let bit_rise = -1
+let bitb_fall = -1
+let bit_fall = -1
+let bitb_rise = -1
+meas tran strobe_plus when v(strobe)=$&half rise=1 td=2.5u
+meas tran strobe_minus when v(strobe)=$&half rise=1 td=4.5u
+meas tran bit_rise when v(bit)=$&high rise=1 td=2.5u
+meas tran bitb_fall when v(bitb)=$&low fall=1 td=2.5u
+meas tran bit_fall when v(bit)=$&low fall=1 td=4.5u
+meas tran bitb_rise when v(bitb)=$&high rise=1 td=4.5u
+let edges = vector(6)
+let edges[0] = strobe_plus
+let edges[1] = strobe_minus
+let edges[2] = bit_rise
+let edges[3] = bitb_fall
+let edges[4] = bit_fall
+let edges[5] = bitb_rise
+if vecmin(edges) lt 0
+  echo "comparator: an output edge was not found, no delay figure"
+  quit 1
+end
+let delays = vector(4)
+let delays[0] = bit_rise - strobe_plus
+let delays[1] = bitb_fall - strobe_plus
+let delays[2] = bit_fall - strobe_minus
+let delays[3] = bitb_rise - strobe_minus
+let delay_ns = vecmax(delays)*1e9
+echo "delay_ns = $&delay_ns"
 .endc
 
 .end

@@ -1,20 +1,21 @@
 * StrongARM comparator with an SR latch
 
-* Input capacitance is about 10 fF a side while evaluating (lvt pair 4/0.3 plus the
+* Input capacitance is about 35 fF a side while evaluating (lvt pair 8/0.5 plus the
 * wire estimate), and about half that while precharging.
 .subckt comparator inp inn strobe bit bitb vdd vss
 
 * tail and input pair
-* 4/0.3 keeps the pair's offset near 5 mV sigma with little load on the second OTA
+* The pair at 8/0.5 and the regenerative pair at 2/0.3 give 4.3 mV rms offset over eight
+* mismatch samples at tt, against the 10 mV budget. Half those sizes gave 7.5 mV.
 xm0 tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * regenerative pair
-xm3 la lb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 lb la db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 la lb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 lb la vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 la lb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 lb la db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 la lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 lb la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge
 * The pair's drains are precharged too, so that no charge from the last decision is left

@@ -2,15 +2,14 @@
 
 * The input pair is NMOS lvt at vcm (0.9 V). In this kit a lvt NMOS of 40 um2 has about the
 * same in-band flicker as a lvt PMOS of the same area, so the PMOS pair at vrefn would buy no
-* noise, while the NMOS pair sits at the output common mode and needs nothing special in reset.
-* ibias2 sinks 5 uA from the bias pin of ota2.
+* noise. ibias2 sinks 5 uA from the bias pin of ota2.
 
 .subckt ota1 sump sumn outp outn vcm ibias ibias2 p1 p1b p2 p2b vdd vss
 
 * bias receiver and mirrors (10 uA in)
-xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbias2 ibias2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbias2 ibias2 ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, 6 uA a side
 xm1 o1n sump tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -19,16 +18,28 @@ xm2 o1p sumn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.5
 * first-stage loads, steered by the CMFB through an inverting mirror
 * The SC CMFB can only move ctrl in step with the output common mode, and every direct path
 * into the first stage has the wrong sign, so xmcm and xmcd invert it once.
-xm3 o1n pcm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4 o1p pcm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcm pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The loads are lvt because o1 sits one second-stage Vsg below vdd, which is only 0.37 V at
+* ff_hot. Standard PMOS loads (|Vt| near 1 V) leave the pair in triode at ss_cold, and
+* W/L = 6.5 keeps the loads out of triode at ff_hot.
+xm3 o1n pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xm4 o1p pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcm pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up sinks
+* In reset the outputs hold the inputs, so outputs low, pair off and o1 high is a latched
+* state. Half a microamp pulls o1 down once the CMFB has taken the loads off. A bench that
+* starts from an operating point must start ctrl low (.ic), since ctrl floats there.
+xmsinkp o1p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsinkn o1n ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, 12 uA a side
-xm6p outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm6n outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm7p outp ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm7n outn ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* W/L = 20 keeps Vdsat near 0.13 V at ss_cold, where the top of the swing (1.31 V) leaves
+* 0.31 V across xm6.
+xm6p outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6n outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm7p outp ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7n outn ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Miller compensation with nulling resistor
 xrzp o1p czp vss sky130_fd_pr__res_high_po w=0.35 l=12

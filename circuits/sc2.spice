@@ -39,10 +39,10 @@ XCIN15 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCIN16 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * sampling capacitors, Cs2 = 4 Cu
-XCSP1 topp sampp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSP2 topp sampp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSP3 topp sampp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSP4 topp sampp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP1 topp samp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP2 topp samp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP3 topp samp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP4 topp samp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN1 topn samn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN2 topn samn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN3 topn samn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -117,6 +117,9 @@ XMG3NNB g3nx en3 g3ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMG3NNC g3ny sgn3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3NIN dp3 un3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3NIP dp3 un3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The trim drive takes p2d and en3 only, never sgn3. The trim must add the same charge for
+* either sign of e, because it cancels the even part of unit 3's differential charge (the
+* imbalance), which shows as HD2.
 XMGDRPA drive p2d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGDRPB drive en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGDRNA drive p2d gdrx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,8 +5,8 @@ samples.txt in $SIGNOFF_DIR and prints 'name = number' lines. Any missing or gar
 ends it with an error, so the run fails rather than passes.
 
 Cycle n spans [n T, (n + 1) T). Phase 1 is the first half, and the comparator decides as it
-ends, so the integrator outputs are read at 0.9 T (steady, before the decision) and the bit at
-0.75 T (latched, well inside phase 2). Reset is released inside phase 1 of cycle 1, which is
+ends, so the integrator outputs are read at 0.45 T (steady, just before the decision) and the
+bit at 0.75 T (latched, well inside phase 2). Reset is released inside phase 1 of cycle 1, which is
 therefore the first cycle that integrates, with a cleared debt register.
 """
 

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, with behavioural
+loop calculations and no transistor simulation. A second reading of the plan added three cases
+(C1 to C3). Each row below gives the failing case, its severity, the fix or the reason for none,
+and what covers it now. "Not built yet" means that the part which carries the fix comes later, and
+the part is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With SAC the first integrator holds the debt a1 e. At 60 dB of OTA1 gain it leaks 2.5e-4 of it
+       a cycle while unit 3 subtracts it in full, which raised HD3 from -72.2 to -70.9 dBc in the loop
+       model and failed the SAC-off row on half of the seeds.
+     - serious
+     - OTA1 at least 75 dB over ±0.41 V single-ended at every corner, 80 dB aimed.
+     - ota1 bench prints gain_min_db over the swing, row ota1_gain_swing at every corner. The model
+       rows that take this gain are not built yet.
+   * - R2
+     - One record's SNDR scatters by 0.4 to 0.7 dB once noise is present, so a correct design missed
+       the 1 dB SAC-off row on 7 of 40 seeds.
+     - serious
+     - sndr_db and sac_off_delta_db are means over 8 fixed seeds, the same seeds on and off.
+     - Not built yet (model).
+   * - R3
+     - One 0.25 % trim step moves HD2 by the equivalent of -97 dBc, below the floor of a 65536-sample
+       record, so searches ended 2 to 4 steps from the sweep's best.
+     - serious
+     - Trim search and sweep on 2^20-sample records.
+     - Not built yet (trim).
+   * - R4
+     - A CMFB step applied through the next stage's off switches or a small load moves the output
+       common mode by 7 to 14 mV, not 100 mV, so the settling error reads near zero whatever the CMFB
+       does.
+     - serious
+     - The step is coupled into both outputs through equal bench capacitors with the real load
+       attached, the jump is printed and held to 100 mV ± 10 %, and the error is taken against an
+       identical run without the step.
+     - cmfb1 and cmfb2 benches, rows cmfb1_jump and cmfb2_jump. The planted CMFB fault is not
+       built yet.
+   * - R5
+     - In phase 1 OTA2's feedback factor rises from 0.67 to 0.94 while its load falls, so 60 deg in
+       phase 2 can be 26 to 51 deg in phase 1, and reset was not measured.
+     - serious
+     - The ota1 and ota2 benches break the loop with the networks of phase 1, phase 2 and reset and
+       print the least margin.
+     - ota1_pm and ota2_pm at every corner. The crossing of ss transistors with low R and C is not
+       run yet.
+   * - R6
+     - Referred through Cs1/Ci1, OTA1's in-band noise read 5.3 times high, and its sampled wideband
+       noise and the second stage's kT/C were left out.
+     - serious
+     - OTA1's .noise is referred at its own input with a gain of 1, its closed-loop output noise is
+       folded into the band, and the kT/C of Cs1, Cs2 and the second-stage DAC units is added with its
+       own transfer.
+     - noise bench, row noise_inband; tests/test_noise.py checks each term on a case with a known
+       answer.
+   * - R7
+     - A standard PMOS pair at 0.9 V has a threshold near 1.1 V at ss and -40 C, and even an lvt pair
+       leaves its tail about 0.02 V at 1.62 V.
+     - serious
+     - OTA1 uses an NMOS lvt pair with its inputs at vcm. In-band flicker of an lvt NMOS pair of this
+       area is close to that of a PMOS one in this kit, so the PMOS option buys no noise.
+     - ota1 bench prints tail_margin_mv, row ota1_tail_margin at every corner; dc_mean_error and
+       ota1_pm at ss_cold.
+   * - R8
+     - About 350 BSIM4 devices and 35 switching events a cycle make a 4096-cycle transistor spectrum
+       take over an hour, past the CI aim and the bench time limit.
+     - serious
+     - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
+       recorded, and the cycle rate is measured on dcmean first.
+     - transfer_error row; the cycle rate and CI time are in the README; runs/ holds the tone record.
+   * - R9
+     - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch
+       row.
+     - minor
+     - None. It is expected to print unmet, and stretch rows gate nothing.
+     - Not built yet (model prints step_cut_pct).
+   * - R10
+     - The first integrator peaks at 0.94 of full scale at -3 dBFS and at ±0.40 V single-ended at 0.85
+       of full scale.
+     - minor
+     - Budgets corrected, still inside ±0.45 V.
+     - ota1 gain over ±0.41 V; the run and tone benches print u1_peak_fs. The model's peak is not
+       built yet.
+   * - R11
+     - The kit's sf section holds fast NMOS and slow PMOS.
+     - minor
+     - Crossings read sf and fs by their content.
+     - Not run yet (crossings come before the corners close).
+   * - C1
+     - With en3 stuck low between the logic and sc2, the loop from u1 = 0, u2 = 0.006, e = 0 at
+       x = 0.5 repeats +-+-+++++++-, whose mean is exactly 0.5, and x = 0.25 and 0.85 stay within
+       0.03. The dcmean, transfer and agree rows all pass while (1 - z^-1) e stays at the input,
+       about 46 dB of SNDR.
+     - serious
+     - The whole-circuit benches replay the debt from the bitstream and compare each integrator's
+       step with the loop equations.
+     - Row loop_step_error (dcmean.step_error_pct at most 0.5 % of full scale, every corner), and the
+       planted fault unit3_enable_grounded, which must fail it.
+   * - C2
+     - A trim that follows sgn3 only changes unit 3's gain and leaves the even error, and a one-sided
+       trim capacitor of 0.25 % Cu gives only half the differential step. Both pass search and sweep
+       at 2 % imbalance, and the HD2 limit cannot see them.
+     - serious
+     - The trim drive ignores sgn3 (stated in sc2 and the README). The trimcharge bench measures unit
+       3's even charge, half the sum at both signs of e, at all 32 codes.
+     - Rows trim_step_min and trim_step_max (0.19 % to 0.31 %) on transistors at every corner. The
+       model's trim rows are not built yet.
+   * - C3
+     - At ss_cold, OTA1 with 80 dB at balance but 50 dB at ±0.37 V gives an input-referred error of
+       0.003 of full scale at the -3 dBFS peak, far above the -74 dBc budget, while a model with one
+       gain passes.
+     - serious
+     - OTA1's DC gain is measured over ±0.41 V at every corner, and the model is to take that curve.
+     - Row ota1_gain_swing at every corner. The model's gain curve is not built yet.
