@@ -20,10 +20,14 @@ rreset reset_s rst 1k
 run
 * Averages over cycles 8 to 63, after reset and start-up. Each source's own power counts, and
 * a reference that sinks charge is counted as drawing it, since its buffer burns supply either way.
-meas tran supply_w avg par('-v(vdd_s)*i(vsupply)') from=16u to=128u
-meas tran refp_w avg par('-1.3*i(vrefp_source)') from=16u to=128u
-meas tran refn_w avg par('-0.5*i(vrefn_source)') from=16u to=128u
-meas tran cm_w avg par('-0.9*i(vcm_source)') from=16u to=128u
+let supply = -v(vdd_s) * i(vsupply)
+let refp = -1.3 * i(vrefp_source)
+let refn = -0.5 * i(vrefn_source)
+let cm = -0.9 * i(vcm_source)
+meas tran supply_w avg supply from=16u to=128u
+meas tran refp_w avg refp from=16u to=128u
+meas tran refn_w avg refn from=16u to=128u
+meas tran cm_w avg cm from=16u to=128u
 let power_uw = 1e6*(abs(supply_w) + abs(refp_w) + abs(refn_w) + abs(cm_w))
 echo "power_uw = $&power_uw"
 .endc

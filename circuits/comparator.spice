@@ -5,7 +5,7 @@
 .subckt comparator inp inn strobe bit bitb vdd vss
 
 * tail and input pair
-* The pair at 8/0.5 and the regenerative pair at 2/0.3 give 4.3 mV rms offset over eight
+* The pair at 8/0.5 and the regenerative pair at 2/0.3 give 4.0 mV rms offset over eight
 * mismatch samples at tt, against the 10 mV budget. Half those sizes gave 7.5 mV.
 xm0 tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

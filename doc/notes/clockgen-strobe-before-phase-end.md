@@ -9,3 +9,7 @@ integrator's phase 1 switches were still closed.
 The strobe is now NOR(open1, phase1) into the buf_4. It can rise only once the phase 1 node has
 fallen, and it still drops as soon as p2d falls. The clockgen bench gives strobe_lead_ns = 0.02 at tt
 with the gaps unchanged.
+
+The gate now takes the loaded p1 line in place of phase1, so that the strobe waits for the line
+itself rather than for the node that drives it. With the single-device drivers the clockgen bench
+gives strobe_lead_ns = 0.22 at tt, 0.39 at ss_cold and 0.15 at ff_hot.

@@ -1,0 +1,52 @@
+# Comparator bit flips at the strobe fall in the whole-circuit run
+
+In a rerun of the dcmean deck at tt, 7 of the cycles 2 to 111 ended with a bit that did not survive
+the next precharge, and decisions of both signs were among them. An example is a +1 decision on 59
+mV of input that changed to -1 within 5 ns of the strobe fall a microsecond later. The SAC logic
+samples the bit on lclk, 30 ns after that fall, so it took the wrong value while the DAC paths of
+the decision cycle had used the right one.
+
+The first suspect was charge sharing at the start of the precharge. At the end of an evaluation the
+high latch node (lb, say) sits at the supply while its pair drain (db) has been pulled low. When the
+low latch node (la) is precharged it turns on xm4, which joins lb to db, and if db is still low lb
+dips and its inverter can pulse the NOR latch. The comparator bench does not show this. With the
+hold check below, no decision flips at tt, ss_cold or ff_hot. db is recharged by its own 0.5/0.15
+device as fast as la rises, so xm4 never gets its threshold and lb does not dip at all. At tt the
+bench still reads no flip with strobe falls of 0.3, 1 and 3 ns, with 30 fF added to da and db, or
+with the drain precharge devices (xm9, xm10) taken out.
+
+The flips come from the solver. The dcmean deck runs at reltol 1e-3 with no limit on the time step,
+and the step across the strobe fall was 4.4 ns long. In that one step the strobe fell, every node of
+the StrongARM stage was precharged, and bit went from 1.8 V to 0.05 V, while reset, the only input
+that can clear the latch, stayed within 1 mV of ground at every saved point. A second run with
+breakpoints every 1 ns from 12 to 31 ns into each cycle resolved the strobe fall in steps of about
+0.05 ns and kept every bit through it. Two bits still flipped, each in a single step of 5 to 7 ns.
+One was in the SR latch 41 ns after a strobe fall, with la, lb, set and reset all idle, and the
+other was in the regenerative pair 40 ns after a strobe rise, with the pair fully regenerated.
+Breakpoints every 0.5 ns over the first of these stretches removed that flip. None of them has a
+physical driver, and the cycles on which they happen move when a solver setting changes. Setting
+chgtol to 1e-15 or 1e-16, returning abstol to its default or making the supply stiff did not remove
+them. reltol 1e-4 left 2 flips in the same 110 cycles and ran 2.8 times longer.
+
+No circuit change was made. benches/comparator.sp now checks the hold itself. It drives the strobe
+through a buf_2 with the modulator's timing (rise at 1001 ns, fall 18 ns into the next cycle), feeds
+the inputs through 1 kOhm, and loads each output with about 100 fF. It makes decisions of ±1, ±10,
+±60, ±200 and ±400 mV, each held through its own decision and the next strobe fall. hold_flips
+counts the decisions whose bit or bitb crosses half the supply between 10 ns after the strobe rise
+and 100 ns after the following fall. The bit is read 10 ns after the edge, not 1 ns, because a 1 mV
+decision at ss_cold takes 1.8 ns.
+
+| Corner | hold_flips | delay_ns | hysteresis_mv | offset_mv |
+|---|---|---|---|---|
+| tt | 0 | 1.123 | -0.002 | 0 |
+| ss_cold | 0 | 1.84 | -0.002 | 0 |
+| ff_hot | 0 | 0.856 | -0.002 | 0 |
+
+Eight fixed-seed mismatch samples at tt give offsets from -5.0 to +6.6 mV (3.99 mV rms), delays from
+1.128 to 1.165 ns and hold_flips = 0 in every sample. The offset was 4.3 mV rms with the earlier
+bench, which fed the inputs through 2 kOhm and strobed through a buf_4.
+
+A copy of the comparator whose reset inverter is driven by the strobe reads hold_flips = 8, so the
+check does see a latch that is reset during the precharge. The whole-circuit decks need a time-step
+limit or tighter tolerances around the strobe edges before their bitstreams can be trusted cycle by
+cycle.
