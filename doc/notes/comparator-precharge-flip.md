@@ -50,3 +50,10 @@ A copy of the comparator whose reset inverter is driven by the strobe reads hold
 check does see a latch that is reset during the precharge. The whole-circuit decks need a time-step
 limit or tighter tolerances around the strobe edges before their bitstreams can be trusted cycle by
 cycle.
+
+The whole-circuit decks now force time points around the strobe fall. benches/chip.inc holds a
+bench source whose PWL corners fall every 0.5 ns from 10 ns to 70 ns of each cycle, repeated every
+cycle. With it the tt dcmean run had no flipped bit in its 162 cycles, a bitstream mean of exactly
+0.5 and step errors of 0.002 % and 0.010 % of full scale, at about twice the run time. Without it
+the same deck gave step errors of 4 % to 11 %. A 10 ns limit on the time step (two flips left) and
+Gear integration (more flips than trapezoidal) were tried and did not serve.
