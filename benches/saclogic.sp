@@ -85,7 +85,9 @@ while k lt cycles
   end
   let want_en3 = (before_sac gt 0) & (debt ne 0)
   let want_sgn3 = (before_sac gt 0) & (debt eq 1)
-  let at_time = start + 50n
+  * Read 5 ns after the lclk edge, the enables' allowance. At 2 ns, ss_cold read the old
+  * register through the input buffer, the bridges and the output buffer.
+  let at_time = start + 53n
   meas tran got_en3 find v(en3) at=$&at_time
   meas tran got_sgn3 find v(sgn3) at=$&at_time
   let checks = checks + 2

@@ -30,9 +30,9 @@ noise analysis and its devices are silent in transient. No figure comes from the
 |---|---|---|---|---|---|
 | Bitstream mean error, DC at half scale | ≤ 0.04 | 0 | 0.0156 | 0 | dcmean |
 | Step error against the loop equations | ≤ 0.5 % FS | 0.0095 % | 0.022 % | 0.011 % | dcmean |
-| Transfer error over four DC levels | ≤ 0.04 | TRANSFER | | | transfer |
+| Transfer error over four DC levels | ≤ 0.04 | 0.0156 | not run | not run | transfer |
 | Start-up | ≤ 32 cycles | 7 | 6 | 7 | startup |
-| Supply power | ≤ 350 uW | 118 | not run | not run | power |
+| Supply power | ≤ 350 uW | 118 | 104 | 140 | power |
 | In-band input noise (estimate from .noise and kT/C) | ≤ 40 uV | 26.2 | 22.0 | 30.4 | noise |
 | OTA1 phase margin, least of phase 1, phase 2, reset | ≥ 60 deg | 86.1 | 98.2 | 75.9 | ota1 |
 | OTA1 DC gain, least over ±0.41 V | ≥ 75 dB | 81.0 | 79.3 | 77.9 | ota1 |
@@ -71,7 +71,9 @@ and Python 3 with numpy, scipy and matplotlib. Only a last line of SIGNOFF PASS 
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 `make tone` runs the 4096-cycle transistor spectrum at tt and records its output under runs/ with
-its date and corner. It takes over an hour of CPU, so it gates nothing.
+its date and corner. At the present cycle rate it needs about 3.8 hours of CPU, so it gates
+nothing. Its first run (runs/tone-tt-2026-12-23.txt) was stopped after 38 minutes of CPU and gave
+no spectrum.
 
 ## Ports of nuthatch_sdm
 
@@ -183,7 +185,7 @@ of nuthatch/noise.py.
 A whole-circuit transient holds 442 transistors and costs about 3.3 s of CPU a cycle at tt
 (dcmean, 162 cycles in 9 minutes on one thread, with the forced time points described in
 doc/notes/comparator-precharge-flip.md). The whole-circuit benches' time limits in
-signoff/nuthatch.toml are set from that rate. The transfer row takes about 40 minutes alone, so
+signoff/nuthatch.toml are set from that rate. The transfer row took 43 minutes of CPU at tt on its own (648 cycles), so
 a whole `signoff run` takes about CITIME minutes on 8 cores, past the 30 minutes that CI aims at.
 
 ## Layout
