@@ -21,38 +21,43 @@ that of a conventional loop while the first integrator takes smaller steps.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/nuthatch.toml BENCH --corner C` on the
-schematic (transistors with junction areas and estimated wire loads), or from a `signoff run`,
-as named. The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic
-noise analysis and its devices are silent in transient. No figure comes from the model yet.
-
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Bitstream mean error, DC at half scale | ≤ 0.04 | 0 | 0.0156 | 0 | dcmean |
-| Step error against the loop equations | ≤ 0.5 % FS | 0.0095 % | 0.022 % | 0.011 % | dcmean |
+| Bitstream mean error, DC at half scale | ≤ 0.04 | 0.0000 | 0.0156 | 0.0000 | dcmean |
+| Step error against the loop equations | ≤ 0.5 % FS | 0.0095 % | 0.0219 % | 0.0113 % | dcmean |
 | Transfer error over four DC levels | ≤ 0.04 | 0.0156 | not run | not run | transfer |
 | Start-up | ≤ 32 cycles | 7 | 6 | 7 | startup |
-| Supply power | ≤ 350 uW | 118 | 104 | 140 | power |
-| In-band input noise (estimate from .noise and kT/C) | ≤ 40 uV | 26.2 | 22.0 | 30.4 | noise |
+| Supply power | ≤ 350 uW | 118 | 104 (sim) | 140 (sim) | power |
+| In-band input noise (estimate from .noise and kT/C) | ≤ 40 uV | 26.7 | 22.1 | 31.5 | noise |
 | OTA1 phase margin, least of phase 1, phase 2, reset | ≥ 60 deg | 86.1 | 98.2 | 75.9 | ota1 |
 | OTA1 DC gain, least over ±0.41 V | ≥ 75 dB | 81.0 | 79.3 | 77.9 | ota1 |
-| OTA1 tail margin | > 0 mV | 167 | 153 | 181 | ota1 |
-| CMFB1 jump / error 1 us after it | 90 to 110 mV / ≤ 1 mV | 101.3 / 0.106 | 106.6 / 0.059 | 97.4 / 0.035 | cmfb1 |
-| OTA2 phase margin | ≥ 60 deg | 81.4 | 88.0 | 81.0 | ota2 |
+| OTA1 tail margin | ≥ 0 mV | 167 | 153 | 181 | ota1 |
+| CMFB1 jump | 90 to 110 mV | 101.4 | 106.8 | 97.4 | cmfb1 |
+| CMFB1 error 1 us after the jump | ≤ 1 mV | 0.016 | 0.137 | 0.133 | cmfb1 |
+| OTA2 phase margin, least of phase 1, phase 2, reset | ≥ 60 deg | 81.6 | 88.0 | 81.0 | ota2 |
 | OTA2 DC gain, least over ±0.3 V | ≥ 50 dB | 67.7 | 62.3 | 69.6 | ota2 |
-| CMFB2 jump / error 1 us after it | 90 to 110 mV / ≤ 1 mV | 98.2 / 0.003 | 108.1 / 0.004 | 93.4 / 0.003 | cmfb2 |
-| Trim step, least / largest | 0.19 % to 0.31 % | 0.246 / 0.257 | 0.278 / 0.280 | 0.222 / 0.224 | trimcharge |
+| CMFB2 jump | 90 to 110 mV | 98.2 | 108.1 | 93.4 | cmfb2 |
+| CMFB2 error 1 us after the jump | ≤ 1 mV | 0.0032 | 0.0035 | 0.0030 | cmfb2 |
+| Trim step, least | ≥ 0.19 % | 0.246 | 0.277 | 0.222 | trimcharge |
+| Trim step, largest | ≤ 0.31 % | 0.257 | 0.279 | 0.224 | trimcharge |
 | Comparator delay | ≤ 10 ns | 1.12 | 1.84 | 0.86 | comparator |
 | Comparator decisions flipped before the next cycle | 0 | 0 | 0 | 0 | comparator |
-| Clock non-overlap / delayed phase 2 after phase 1 | ≥ 15 ns / ≥ 25 ns | 31.2 / 44.9 | 43.2 / 61.4 | 24.8 / 35.5 | clockgen |
-| SAC logic enables against the rule | 0 failures | 0 | 0 | 0 | saclogic |
+| Clock non-overlap | ≥ 15 ns | 31.2 | 43.1 | 24.8 | clockgen |
+| Delayed phase 2 after delayed phase 1 | ≥ 25 ns | 44.9 | 61.3 | 35.5 | clockgen |
+| SAC logic enables against the rule | 0 failures | 0 | 0 (see below) | 0 | saclogic |
 
-Each figure is from `signoff sim signoff/nuthatch.toml BENCH --corner C --samples 0` on the
-schematic, run on 2026-12-23. The cmfb1 figures were taken before the clock generator's drivers
-were redrawn (its timing moved by less than 2 ns), and `signoff run` repeats every row. The rows of the model, the trim search,
-the model's agreement, the logic bench and the logic's flow are not built yet. Mismatch samples
-of the whole circuit (dc_mean_error_mismatch) run in `signoff run` only. The comparator's offset
-over eight fixed-seed samples at tt is 4.0 mV rms (worst +6.6 mV), against a 10 mV budget.
+The figures come from the whole `signoff run signoff/nuthatch.toml` that CI made on a clean clone
+on 2026-12-23, on the schematic (transistors with junction areas and estimated wire loads). The
+rows of power and transfer run at tt alone there, so their other corners, marked (sim), come from
+`signoff sim signoff/nuthatch.toml BENCH --corner C --samples 0` on the same day. The SAC logic
+bench missed at ss_cold in that run (18 failures), because it read the register 2 ns after lclk
+(doc/notes/sac-register-read-early.md). After the fix, `signoff sim` reads 0 at all three corners.
+The mismatch row (8 fixed seeds at tt) gives a mean error of at most 0.0156, and the planted fault
+unit3_enable_grounded was caught. The noise figure is an estimate from .noise and kT/C, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's
+offset over eight fixed-seed samples at tt is 4.0 mV rms (worst +6.6 mV), against a 10 mV budget.
+No figure comes from the model yet, and the rows of the model, the trim search, the model's
+agreement, the logic bench and the logic's flow are not built yet.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with
 their reasons and best figures. CI prints that list.
@@ -186,7 +191,8 @@ A whole-circuit transient holds 442 transistors and costs about 3.3 s of CPU a c
 (dcmean, 162 cycles in 9 minutes on one thread, with the forced time points described in
 doc/notes/comparator-precharge-flip.md). The whole-circuit benches' time limits in
 signoff/nuthatch.toml are set from that rate. The transfer row took 43 minutes of CPU at tt on its own (648 cycles), so
-a whole `signoff run` takes about CITIME minutes on 8 cores, past the 30 minutes that CI aims at.
+the whole CI run took 63 minutes on 8 cores (52 of them for the rows, 11 for the planted
+fault), past the 30 minutes that CI aims at.
 
 ## Layout
 
