@@ -77,7 +77,9 @@ the part is on signoff/pending.
      - serious
      - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
        recorded, and the cycle rate is measured on dcmean first.
-     - transfer_error row; the cycle rate and CI time are in the README; runs/ holds the tone record.
+     - transfer_error row at tt. The measured rate is about 3.3 s of CPU a cycle with 442
+       transistors, and CI took 63 minutes, both in the README. The first `make tone` was stopped
+       unfinished, as runs/tone-tt-2026-12-23.txt records.
    * - R9
      - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch
        row.

@@ -190,9 +190,9 @@ of nuthatch/noise.py.
 A whole-circuit transient holds 442 transistors and costs about 3.3 s of CPU a cycle at tt
 (dcmean, 162 cycles in 9 minutes on one thread, with the forced time points described in
 doc/notes/comparator-precharge-flip.md). The whole-circuit benches' time limits in
-signoff/nuthatch.toml are set from that rate. The transfer row took 43 minutes of CPU at tt on its own (648 cycles), so
-the whole CI run took 63 minutes on 8 cores (52 of them for the rows, 11 for the planted
-fault), past the 30 minutes that CI aims at.
+signoff/nuthatch.toml are set from that rate. The transfer row alone took 43 minutes of CPU
+at tt (648 cycles), so the whole CI run took 63 minutes on 8 cores (52 of them for the rows and
+11 for the planted fault), past the 30 minutes that CI aims at.
 
 ## Layout
 
