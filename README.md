@@ -168,6 +168,20 @@ at the input. OTA1 is therefore held to 75 dB over its whole ±0.41 V swing.
 | SAC logic | rtl/sac_ctrl.sv | Debt register and enables, run through d_cosim with Verilator |
 | Top level | circuits/modulator.spice | nuthatch_sdm, wiring the blocks, with wire estimates |
 
+Every phase edge follows a clk edge through the clock generator's gates and RC delays. At tt
+(clockgen bench) the phases are, in ns from the rising clk edge:
+
+| Signal | High from | to |
+|---|---|---|
+| p1, lclk | 47 | 1001 |
+| p1d | 60 | 1015 |
+| strobe | 1001 | 2015 |
+| p2 | 1047 | 2000 |
+| p2d | 1060 | 2015 |
+
+The comparator decides as p1 falls, the debt register takes the held bit on lclk's rise, and
+en3 and sgn3 are then steady through the cycle.
+
 The benches are plain ngspice decks under benches/. benches/sac_logic.inc wraps the Verilated
 sac_ctrl (build/sac_ctrl.so, built from source by `make`) with bridges whose delays are set and
 kit standard-cell buffers on both sides. The whole-circuit decks drive the clock through a kit
