@@ -107,7 +107,7 @@ the part is on signoff/pending.
      - The whole-circuit benches replay the debt from the bitstream and compare each integrator's
        step with the loop equations.
      - Row loop_step_error (dcmean.step_error_pct at most 0.5 % of full scale, every corner), and the
-       planted fault unit3_enable_grounded, which must fail it.
+       planted fault unit3_enable_grounded, which fails it in the CI run of 2026-12-23.
    * - C2
      - A trim that follows sgn3 only changes unit 3's gain and leaves the even error, and a one-sided
        trim capacitor of 0.25 % Cu gives only half the differential step. Both pass search and sweep
