@@ -39,9 +39,48 @@ cfilterwire bit_filter 0 5f
 .ic v(xdut.xota1.ctrl)=0
 
 * forced time points
-* ngspice can step over the strobe's fall and the latch's settling in one step of several
-* nanoseconds, and then some decisions land flipped in the SR latch. The corners of this source
-* force a time point every 0.5 ns from 10 ns to 70 ns of each cycle, a square wave written
-* out as PWL corners and repeated every cycle (doc/notes/comparator-precharge-flip.md).
-vsteps steps 0 pwl(0n 0 10n 1 10.5n 0 11n 1 11.5n 0 12n 1 12.5n 0 13n 1 13.5n 0 14n 1 14.5n 0 15n 1 15.5n 0 16n 1 16.5n 0 17n 1 17.5n 0 18n 1 18.5n 0 19n 1 19.5n 0 20n 1 20.5n 0 21n 1 21.5n 0 22n 1 22.5n 0 23n 1 23.5n 0 24n 1 24.5n 0 25n 1 25.5n 0 26n 1 26.5n 0 27n 1 27.5n 0 28n 1 28.5n 0 29n 1 29.5n 0 30n 1 30.5n 0 31n 1 31.5n 0 32n 1 32.5n 0 33n 1 33.5n 0 34n 1 34.5n 0 35n 1 35.5n 0 36n 1 36.5n 0 37n 1 37.5n 0 38n 1 38.5n 0 39n 1 39.5n 0 40n 1 40.5n 0 41n 1 41.5n 0 42n 1 42.5n 0 43n 1 43.5n 0 44n 1 44.5n 0 45n 1 45.5n 0 46n 1 46.5n 0 47n 1 47.5n 0 48n 1 48.5n 0 49n 1 49.5n 0 50n 1 50.5n 0 51n 1 51.5n 0 52n 1 52.5n 0 53n 1 53.5n 0 54n 1 54.5n 0 55n 1 55.5n 0 56n 1 56.5n 0 57n 1 57.5n 0 58n 1 58.5n 0 59n 1 59.5n 0 60n 1 60.5n 0 61n 1 61.5n 0 62n 1 62.5n 0 63n 1 63.5n 0 64n 1 64.5n 0 65n 1 65.5n 0 66n 1 66.5n 0 67n 1 67.5n 0 68n 1 68.5n 0 69n 1 69.5n 0 70n 1 2000n 0) r=0
-rsteps steps 0 1meg
+* ngspice steps across the StrongARM's regeneration in one step of a few tenths of a ns when
+* nothing else limits it, and a regenerative mode integrated with a step longer than about twice
+* its time constant comes out with the wrong sign, so the latch can decide against a 40 mV input.
+* Large steps over the strobe fall can also flip the held bit. The bench therefore forces time
+* points from digital ticks whose bridge sets a breakpoint at every edge: every 0.1 ns from the
+* clock's fall until 2.5 ns after the strobe rises, and every 2 ns from the clock's rise until
+* 5 ns after the strobe falls. The windows follow the strobe at every corner
+* (doc/notes/comparator-regeneration-step.md).
+vpace_arm pace_arm_s 0 pwl(0 0 100n 0 101n 1)
+rpace_arm pace_arm_s 0 1meg
+apace_arm [pace_arm_s] [pace_arm] pace_level
+apace_clock_fall [clock_s] [pace_clock_high] pace_clock_fall
+apace_clock_rise [clock_s] [pace_clock_started] pace_clock_rise
+apace_strobe [xdut.strobe] [pace_strobe] pace_strobe
+.model pace_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+.model pace_clock_fall adc_bridge in_low={0.9*vdd} in_high={0.9*vdd} rise_delay=1p fall_delay=1p
+.model pace_clock_rise adc_bridge in_low={0.1*vdd} in_high={0.1*vdd} rise_delay=1p fall_delay=1p
+.model pace_strobe adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+
+* decision window, fine ticks
+apace_disarm pace_arm pace_disarm pace_inverter
+apace_decided pace_strobe pace_decided pace_decided
+apace_decision [pace_clock_high pace_decided pace_disarm] pace_decision pace_nor
+apace_fine [pace_decision pace_fine] pace_fine pace_fine
+apace_fine_out [pace_fine] [pace_fine_tick] pace_tick
+rpace_fine pace_fine_tick 0 1meg
+.model pace_decided d_buffer rise_delay=2.5n fall_delay=100n
+.model pace_fine d_nand rise_delay=100p fall_delay=100p
+
+* precharge window, coarse ticks
+apace_held pace_strobe pace_held pace_held
+apace_precharge [pace_clock_started pace_held pace_arm] pace_precharge pace_and
+apace_coarse [pace_precharge pace_coarse] pace_coarse pace_coarse
+apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick
+rpace_coarse pace_coarse_tick 0 1meg
+.model pace_held d_buffer rise_delay=1p fall_delay=5n
+.model pace_coarse d_nand rise_delay=2n fall_delay=2n
+
+.model pace_inverter d_inverter rise_delay=1p fall_delay=1p
+.model pace_nor d_nor rise_delay=1p fall_delay=1p
+.model pace_and d_and rise_delay=1p fall_delay=1p
+.model pace_tick dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+
+* KLU is about 1.4 times faster than the default solver on these decks.
+.option klu

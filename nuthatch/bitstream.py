@@ -7,6 +7,9 @@ from .waves import WaveError
 # A bit must sit within this share of a rail, otherwise the latch was still deciding.
 RAIL_SHARE = 0.1
 
+# comparator offset budget, volts at its differential input
+OFFSET_BUDGET = 0.010
+
 
 def cycle_times(first, count, period, offset):
     """Sample times offset into cycles first .. first + count - 1."""
@@ -24,6 +27,24 @@ def decide(levels, vdd):
         bad = int(np.flatnonzero(~(high | low))[0])
         raise WaveError(f"sample {bad} is {levels[bad]:.3f} V, between the rails of {vdd} V")
     return np.where(high, 1, -1)
+
+
+def wrong_decisions(u2, decided, held, offset=OFFSET_BUDGET):
+    """Cycles whose bit, as decided or as held until the next decision, has the wrong sign.
+
+    u2[n] is the comparator's differential input in volts before decision n, decided[n] the bit
+    just after it and held[n] the same bit just before the next one. Inputs within the offset
+    budget of zero may go either way and are never counted.
+    """
+    u2 = np.asarray(u2, dtype=float)
+    decided, held = np.asarray(decided), np.asarray(held)
+    if not (u2.size == decided.size == held.size) or u2.size == 0:
+        raise WaveError("the decision check needs u2 and both bit reads, of equal, non-zero length")
+    if not (np.all(np.abs(decided) == 1) and np.all(np.abs(held) == 1)):
+        raise WaveError("bits must be +1 or -1")
+    clear = np.abs(u2) > offset
+    sign = np.where(u2 > 0, 1, -1)
+    return np.flatnonzero(clear & ((decided != sign) | (held != sign)))
 
 
 def mean_error(bits, ideal):

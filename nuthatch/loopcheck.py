@@ -35,22 +35,41 @@ def replay(bits, sac_enabled=True):
     return np.array(debts), np.array(feedback)
 
 
-def step_errors(u1, u2, bits, inputs, sac_enabled=True, skip=0):
-    """RMS error of each integrator's per-cycle step against the loop equations, in % of full scale.
+def step_deviations(u1, u2, bits, inputs, sac_enabled=True):
+    """Each integrator's per-cycle step less the loop equations' step, in full-scale units.
 
     u1[n] and u2[n] are the differential outputs in full-scale units sampled before the decision of
     cycle n, bits[n] that decision, inputs[n] the input sampled in cycle n. The replay starts with a
-    cleared debt at index 0, and the first skip steps are left out of the RMS.
+    cleared debt at index 0.
     """
     u1, u2, inputs = (np.asarray(values, dtype=float) for values in (u1, u2, inputs))
     bits = np.asarray(bits)
     count = bits.size
-    if not (u1.size == u2.size == inputs.size == count + 1) or count <= skip:
-        raise WaveError("step check needs u1, u2 and inputs one sample longer than the bits, and more bits than skip")
+    if not (u1.size == u2.size == inputs.size == count + 1) or count == 0:
+        raise WaveError("step check needs u1, u2 and inputs one sample longer than the bits")
     debts, feedback = replay(bits, sac_enabled)
     expected1 = A1 * (inputs[:-1] - feedback)
     expected2 = A2 * u1[:-1] - B2 * bits - A1 * A2 * debts
-    error1 = np.diff(u1) - expected1
-    error2 = np.diff(u2) - expected2
-    rms = lambda values: 100 * float(np.sqrt(np.mean(values[skip:] ** 2)))
-    return rms(error1), rms(error2)
+    return np.diff(u1) - expected1, np.diff(u2) - expected2
+
+
+def split(deviations, skip=0):
+    """(offset, loop error) in % of full scale: the mean deviation, and the RMS about that mean.
+
+    A constant deviation is an offset at the integrator's input (for the second integrator, one of
+    OTA2 integrated on its summing node), which the loop takes up. What varies from cycle to cycle
+    is loop error.
+    """
+    deviations = np.asarray(deviations, dtype=float)[skip:]
+    if deviations.size < 2:
+        raise WaveError("the split needs at least two steps after the skipped ones")
+    offset = float(deviations.mean())
+    return 100 * offset, 100 * float(np.sqrt(np.mean((deviations - offset) ** 2)))
+
+
+def step_errors(u1, u2, bits, inputs, sac_enabled=True, skip=0):
+    """(offset, loop error) of each integrator's step against the loop equations, in % of full scale."""
+    if np.asarray(bits).size <= skip:
+        raise WaveError("step check needs more bits than skip")
+    first, second = step_deviations(u1, u2, bits, inputs, sac_enabled)
+    return split(first, skip), split(second, skip)

@@ -37,33 +37,60 @@ def segment(table, args, first, count, vdd):
 
 
 def step_figures(table, args, first, count, vdd):
-    """Loop-equation step errors from cycle 1 of a segment, leaving out its settling cycles."""
+    """Loop-equation step offsets and errors from cycle 1 of a segment, leaving out its settling cycles."""
     bits, u1, u2, inputs, *_ = segment(table, args, first, count, vdd)
     return loopcheck.step_errors(u1, u2, bits, inputs, skip=args.settle)
 
 
-def dcmean(table, args, vdd):
-    bits, *_ = segment(table, args, 1 + args.settle, args.count, vdd)
-    error1, error2 = step_figures(table, args, 1, args.settle + args.count, vdd)
-    print(f"mean = {bits.mean():.6f}")
-    print(f"mean_error = {bitstream.mean_error(bits, args.input):.6f}")
+def print_steps(parts):
+    """Offset and loop error of each integrator, and the worse loop error."""
+    (offset1, error1), (offset2, error2) = parts
+    print(f"step1_offset_pct = {offset1:.4f}")
+    print(f"step2_offset_pct = {offset2:.4f}")
     print(f"step1_error_pct = {error1:.4f}")
     print(f"step2_error_pct = {error2:.4f}")
     print(f"step_error_pct = {max(error1, error2):.4f}")
 
 
+def decision_check(table, args, first, count, vdd):
+    """Cycles first .. first + count - 1 whose bit, decided or held, disagrees with u2 beyond the offset budget."""
+    period = args.period
+    state_times = bitstream.cycle_times(first, count + 1, period, STATE_OFFSET * period)
+    decided = bitstream.decide(at_times(table, "bit", bitstream.cycle_times(first, count, period, BIT_OFFSET * period)), vdd)
+    held = bitstream.decide(at_times(table, "bit", state_times[1:]), vdd)
+    u2 = at_times(table, "u2p", state_times[:-1]) - at_times(table, "u2n", state_times[:-1])
+    return first + bitstream.wrong_decisions(u2, decided, held)
+
+
+def print_decisions(wrong):
+    print(f"wrong_decisions = {len(wrong)}")
+    if len(wrong):
+        print("wrong decisions in cycles " + " ".join(str(int(cycle)) for cycle in wrong[:20]), file=sys.stderr)
+
+
+def dcmean(table, args, vdd):
+    bits, *_ = segment(table, args, 1 + args.settle, args.count, vdd)
+    print(f"mean = {bits.mean():.6f}")
+    print(f"mean_error = {bitstream.mean_error(bits, args.input):.6f}")
+    print_steps(step_figures(table, args, 1, args.settle + args.count, vdd))
+    print_decisions(decision_check(table, args, 1, args.settle + args.count, vdd))
+
+
 def transfer(table, args, vdd):
-    pairs, worst_step = [], 0.0
+    pairs, worst_step, wrong = [], 0.0, []
     for index, level in enumerate(args.levels):
         start = index * args.segment_cycles
         bits, *_ = segment(table, args, start + 1 + args.settle, args.count, vdd)
         pairs.append((level, bits))
         print(f"mean_{index} = {bits.mean():.6f}")
-        worst_step = max(worst_step, *step_figures(table, args, start + 1, args.settle + args.count, vdd))
+        (_, error1), (_, error2) = step_figures(table, args, start + 1, args.settle + args.count, vdd)
+        worst_step = max(worst_step, error1, error2)
+        wrong.extend(decision_check(table, args, start + 1, args.settle + args.count, vdd))
     error, level = bitstream.transfer_error(pairs)
     print(f"max_error = {error:.6f}")
     print(f"worst_input = {level:g}")
     print(f"step_error_pct = {worst_step:.4f}")
+    print_decisions(wrong)
 
 
 def startup(table, args, vdd):
@@ -74,6 +101,7 @@ def startup(table, args, vdd):
     bits, _, _, _, common1, common2 = segment(table, args, first, count, vdd)
     cycles = bitstream.startup_cycles(common1[:-1], common2[:-1], bits, args.vcm)
     print(f"cycles = {cycles}")
+    print_decisions(decision_check(table, args, first, count, vdd))
 
 
 def tone(table, args, vdd):
@@ -84,18 +112,18 @@ def tone(table, args, vdd):
     for order, level in sorted(found["harmonics_dbc"].items()):
         print(f"hd{order}_dbc = {level:.2f}")
     print(f"u1_peak_fs = {np.abs(u1).max():.4f}")
+    print_decisions(decision_check(table, args, 1, args.settle + args.count, vdd))
 
 
 def demo(table, args, vdd):
     bits, u1, u2, inputs, *_ = segment(table, args, 1, args.count, vdd)
-    error1, error2 = loopcheck.step_errors(u1, u2, bits, inputs, skip=args.settle)
     print(f"cycles = {bits.size}")
     print(f"mean = {bits.mean():.4f}")
     print(f"input_mean = {inputs[:-1].mean():.4f}")
     print(f"u1_peak_fs = {np.abs(u1).max():.4f}")
     print(f"u2_peak_fs = {np.abs(u2).max():.4f}")
-    print(f"step1_error_pct = {error1:.4f}")
-    print(f"step2_error_pct = {error2:.4f}")
+    print_steps(loopcheck.step_errors(u1, u2, bits, inputs, skip=args.settle))
+    print_decisions(decision_check(table, args, 1, args.count, vdd))
 
 
 def parse(argv):

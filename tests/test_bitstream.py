@@ -57,3 +57,35 @@ def test_startup_counts_until_settled_and_toggling():
 def test_startup_fails_when_never_settled():
     with pytest.raises(WaveError):
         bitstream.startup_cycles(np.full(20, 0.8), np.full(20, 0.9), np.array([1, -1] * 10), 0.9)
+
+
+def test_wrong_decisions_by_sign():
+    u2 = np.array([0.05, -0.05, 0.05, -0.05, 0.005, -0.005])
+    right = np.array([1, -1, 1, -1, -1, 1])
+    assert list(bitstream.wrong_decisions(u2, right, right)) == []
+    # inputs inside the 10 mV budget may go either way
+    assert list(bitstream.wrong_decisions(u2, -right, -right)) == [0, 1, 2, 3]
+
+
+def test_wrong_decisions_as_decided_or_as_held():
+    u2 = np.array([0.02, -0.02, 0.02])
+    decided = np.array([1, 1, 1])
+    held = np.array([1, -1, -1])
+    assert list(bitstream.wrong_decisions(u2, decided, held)) == [1, 2]
+    assert list(bitstream.wrong_decisions(u2, held, decided)) == [1, 2]
+
+
+def test_wrong_decisions_budget_edge():
+    u2 = np.array([0.0099, 0.0101, -0.0101])
+    bits = np.array([-1, -1, 1])
+    assert list(bitstream.wrong_decisions(u2, bits, bits)) == [1, 2]
+    assert list(bitstream.wrong_decisions(u2, bits, bits, offset=0.02)) == []
+
+
+def test_wrong_decisions_rejects_bad_input():
+    with pytest.raises(WaveError):
+        bitstream.wrong_decisions(np.zeros(3), np.ones(2, dtype=int), np.ones(3, dtype=int))
+    with pytest.raises(WaveError):
+        bitstream.wrong_decisions(np.zeros(2), np.array([1, 0]), np.array([1, 1]))
+    with pytest.raises(WaveError):
+        bitstream.wrong_decisions(np.zeros(0), np.zeros(0), np.zeros(0))

@@ -11,18 +11,27 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 2e-6
 
 
-def write_table(folder, segments, vdd=1.8, unit3=1.0):
-    """A per-cycle table as the decks write it, from the ideal loop. Each segment is a reset cycle and count active ones."""
+def write_table(folder, segments, vdd=1.8, unit3=1.0, flips=None):
+    """A per-cycle table as the decks write it, from the ideal loop. Each segment is a reset cycle and count active ones.
+
+    flips maps a cycle to the share of it (0.45 or 0.75) at which the bit read is inverted.
+    """
     rows = []
     cycle = 0
     for level, count in segments:
         u1, u2, bits = idealloop.run(np.full(count, level), unit3=unit3)
         states = [(0.0, 0.0, 1)] + [(u1[index], u2[index], bits[index]) for index in range(count)]
+        held = 1
         for first, second, bit in states:
+            # a cycle's decision comes at its middle, so its first half still holds the last bit
             for share in (0.1, 0.45, 0.75, 0.95):
-                rows.append(((cycle + share) * PERIOD, vdd if bit > 0 else 0.0,
+                level_now = held if share < 0.5 else bit
+                if flips and cycle in flips and share == flips[cycle]:
+                    level_now = -level_now
+                rows.append(((cycle + share) * PERIOD, vdd if level_now > 0 else 0.0,
                              0.9 + 0.4 * first, 0.9 - 0.4 * first, 0.9 + 0.4 * second, 0.9 - 0.4 * second,
                              0.9 + 0.4 * level, 0.9 - 0.4 * level))
+            held = bit
             cycle += 1
     path = Path(folder) / "samples.txt"
     with path.open("w") as out:
@@ -42,6 +51,29 @@ def test_dcmean_on_an_ideal_loop(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["mean_error"] < 0.02
     assert found["step_error_pct"] < 1e-3
+    assert found["wrong_decisions"] == 0
+
+
+def clear_cycles(level, count):
+    """Active cycles (1-based, as the table counts them) whose u2 is well beyond the offset budget."""
+    _, u2, _ = idealloop.run(np.full(count, level))
+    return [index + 1 for index in range(40, count - 1) if abs(0.8 * u2[index]) > 0.05]
+
+
+@pytest.mark.parametrize("share", [0.75, 0.45])
+def test_dcmean_counts_a_wrong_decision(tmp_path, capsys, share):
+    # 0.75 inverts the bit as decided; 0.45 of the next cycle inverts it as held until the next decision
+    cycle = clear_cycles(0.5, 161)[0]
+    write_table(tmp_path, [(0.5, 161)], flips={cycle + (share < 0.5): share})
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 1
+
+
+def test_dcmean_counts_every_wrong_decision(tmp_path, capsys):
+    cycles = clear_cycles(0.5, 161)[:3]
+    write_table(tmp_path, [(0.5, 161)], flips={cycle: 0.75 for cycle in cycles})
+    assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 3
 
 
 def test_dcmean_sees_a_dead_unit_three(tmp_path, capsys):
@@ -60,6 +92,7 @@ def test_transfer_worst_level(tmp_path, capsys):
     assert found["max_error"] < 0.04
     assert found["mean_0"] == pytest.approx(-0.85, abs=0.04)
     assert found["mean_3"] == pytest.approx(0.85, abs=0.04)
+    assert found["wrong_decisions"] == 0
 
 
 def test_transfer_catches_levels_in_the_wrong_order(tmp_path, capsys):
