@@ -178,14 +178,21 @@ if $failed = 0
   let step_max_pct = vecmax(steps)
   let range_low_pct = percents[0]
   let range_high_pct = percents[31]
+  let range_min_pct = abs(range_high_pct)
+  if abs(range_low_pct) lt range_min_pct
+    let range_min_pct = abs(range_low_pct)
+  end
   let imbalance_pct = (percents[15] + percents[16])/2
+  let imbalance_abs_pct = abs(imbalance_pct)
   let unit3_mv = 1e3*(($pluses[17] - $minuses[17])/2 - signed_ref)
   print percents
   echo "step_min_pct = $&step_min_pct"
   echo "step_max_pct = $&step_max_pct"
   echo "range_low_pct = $&range_low_pct"
   echo "range_high_pct = $&range_high_pct"
+  echo "range_min_pct = $&range_min_pct"
   echo "imbalance_pct = $&imbalance_pct"
+  echo "imbalance_abs_pct = $&imbalance_abs_pct"
   echo "unit3_mv = $&unit3_mv"
 end
 .endc

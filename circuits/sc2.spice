@@ -154,8 +154,8 @@ XMRSNN sumn rst outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 XMRSNP sumn rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimate
-cwtopp topp vss 8f
-cwtopn topn vss 8f
+cwtopp topp vss 9f
+cwtopn topn vss 9f
 cwsump sump vss 5f
 cwsumn sumn vss 5f
 cwsamp samp vss 5f

@@ -1,15 +1,39 @@
-* trimbank: one side of the unit 3 trim, binary bits plus a half step behind a capacitive bridge
+* trimbank: one side of the unit 3 trim, binary bits plus a half step behind a three-level bridge
 
 .subckt trimbank top vrefp vrefn vcm p1 p1b drive rest restb sel selb m3 m2 m1 m0 vdd vss
 
-* bridge, reset to vcm in phase 1
-XCB top bridge sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCSH bridge vss sky130_fd_pr__cap_mim_m3_1 w=15.35 l=15.35
-XMBRN bridge p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBRP bridge p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every capacitor is the 5 x 5 um Cu of sc2, so counts alone set the step. The kit's MIM width
+* offset moves with the corner and shifts a capacitor smaller than Cu by more than Cu, which
+* made the step of a bank of 2 x 2 um capacitors follow the corner.
+*
+* A charge q on bridge3 reaches top as q/338. The levels total 4, 5 and 18 Cu with 1 Cu in
+* series between them, and 18 x (5 - 1/18) x (4 - 1/4.94) = 338. One magnitude bit (1 Cu over
+* 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.296 %, or 0.277 % with
+* the wire estimates below. 15.5 steps stay above 3.9 % with twice the estimated wiring, and
+* a step stays below 0.31 % with none.
+
+* bridge, every level reset to vcm in phase 1
+XCB1 top bridge1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS1_1 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS1_2 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMB1N bridge1 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XCB2 bridge1 bridge2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS2_1 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS2_2 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS2_3 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMB2N bridge2 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XCB3 bridge2 bridge3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS3_1 bridge3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMB3N bridge3 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3P bridge3 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half step, vcm to vrefp
-XCH bridge half sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* One Cu over half the bits' swing gives the half step without a capacitor smaller than Cu.
+XCH bridge3 half sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMHD half selb hx vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHX hx drive vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHRN half rest vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,7 +47,7 @@ XMG0PA pick0b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMG0PB pick0b m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG0NA pick0b sel g0x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG0NB g0x m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT0_1 bridge plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCT0_1 bridge3 plate0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMT0D plate0 pick0b rail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT0R plate0 rest vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT0S plate0 pick0b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,8 +56,8 @@ XMG1PA pick1b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMG1PB pick1b m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG1NA pick1b sel g1x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG1NB g1x m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT1_1 bridge plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT1_2 bridge plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCT1_1 bridge3 plate1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT1_2 bridge3 plate1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMT1D plate1 pick1b rail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT1R plate1 rest vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT1S plate1 pick1b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,10 +66,10 @@ XMG2PA pick2b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMG2PB pick2b m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG2NA pick2b sel g2x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG2NB g2x m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT2_1 bridge plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT2_2 bridge plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT2_3 bridge plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT2_4 bridge plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCT2_1 bridge3 plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT2_2 bridge3 plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT2_3 bridge3 plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT2_4 bridge3 plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMT2D plate2 pick2b rail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2R plate2 rest vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2S plate2 pick2b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,19 +78,29 @@ XMG3PA pick3b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMG3PB pick3b m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG3NA pick3b sel g3x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3NB g3x m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCT3_1 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_2 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_3 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_4 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_5 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_6 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_7 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCT3_8 bridge plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCT3_1 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_2 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_3 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_4 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_5 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_6 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_7 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3_8 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMT3D plate3 pick3b rail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT3R plate3 rest vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT3S plate3 pick3b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-cwbridge bridge vss 5f
+* wire estimates
+* About 1 fF for each Cu that a net reaches in the array, because the units of the bank are
+* spread through the common-centroid array of sc2.
+cwbridge1 bridge1 vss 4f
+cwbridge2 bridge2 vss 5f
+cwbridge3 bridge3 vss 18f
+cwhalf half vss 1f
+cwplate0 plate0 vss 1f
+cwplate1 plate1 vss 2f
+cwplate2 plate2 vss 4f
+cwplate3 plate3 vss 8f
+cwrail rail vss 2f
 
 .ends trimbank
