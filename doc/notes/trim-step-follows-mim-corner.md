@@ -75,5 +75,5 @@ dac3_imbalance_mismatch (at most 1.95 %, half that range, over the 8 samples) ho
 this.
 
 The whole circuit still converts with the new bank. dcmean at tt (schematic) reads a mean error
-of 0 and a step error of 0.0101 % of full scale, with the same number of time points as the
-first cut within 0.05 %.
+of 0 and a step error of 0.0101 % of full scale (`signoff sim signoff/nuthatch.toml dcmean
+--corner tt --samples 0`).
