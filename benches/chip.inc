@@ -44,8 +44,9 @@ cfilterwire bit_filter 0 5f
 * its time constant comes out with the wrong sign, so the latch can decide against a 40 mV input.
 * Large steps over the strobe fall can also flip the held bit. The bench therefore forces time
 * points from digital ticks whose bridge sets a breakpoint at every edge: every 0.1 ns from the
-* clock's fall until 2.5 ns after the strobe rises, and every 2 ns from the clock's rise until
-* 5 ns after the strobe falls. The windows follow the strobe at every corner
+* clock's fall until 5 ns after the strobe rises, which covers the SR latch too, and every 2 ns
+* from the clock's rise until 5 ns after p1d rises, which covers the precharge and the logic's
+* update. The windows follow the clock phases at every corner
 * (doc/notes/comparator-regeneration-step.md).
 vpace_arm pace_arm_s 0 pwl(0 0 100n 0 101n 1)
 rpace_arm pace_arm_s 0 1meg
@@ -53,6 +54,7 @@ apace_arm [pace_arm_s] [pace_arm] pace_level
 apace_clock_fall [clock_s] [pace_clock_high] pace_clock_fall
 apace_clock_rise [clock_s] [pace_clock_started] pace_clock_rise
 apace_strobe [xdut.strobe] [pace_strobe] pace_strobe
+apace_p1d [xdut.p1d] [pace_p1d] pace_strobe
 .model pace_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 .model pace_clock_fall adc_bridge in_low={0.9*vdd} in_high={0.9*vdd} rise_delay=1p fall_delay=1p
 .model pace_clock_rise adc_bridge in_low={0.1*vdd} in_high={0.1*vdd} rise_delay=1p fall_delay=1p
@@ -65,16 +67,17 @@ apace_decision [pace_clock_high pace_decided pace_disarm] pace_decision pace_nor
 apace_fine [pace_decision pace_fine] pace_fine pace_fine
 apace_fine_out [pace_fine] [pace_fine_tick] pace_tick
 rpace_fine pace_fine_tick 0 1meg
-.model pace_decided d_buffer rise_delay=2.5n fall_delay=100n
+.model pace_decided d_buffer rise_delay=5n fall_delay=100n
 .model pace_fine d_nand rise_delay=100p fall_delay=100p
 
 * precharge window, coarse ticks
-apace_held pace_strobe pace_held pace_held
-apace_precharge [pace_clock_started pace_held pace_arm] pace_precharge pace_and
+apace_sampled pace_p1d pace_sampled pace_sampled
+apace_unsampled pace_sampled pace_unsampled pace_inverter
+apace_precharge [pace_clock_started pace_unsampled pace_arm] pace_precharge pace_and
 apace_coarse [pace_precharge pace_coarse] pace_coarse pace_coarse
 apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick
 rpace_coarse pace_coarse_tick 0 1meg
-.model pace_held d_buffer rise_delay=1p fall_delay=5n
+.model pace_sampled d_buffer rise_delay=5n fall_delay=1p
 .model pace_coarse d_nand rise_delay=2n fall_delay=2n
 
 .model pace_inverter d_inverter rise_delay=1p fall_delay=1p

@@ -30,11 +30,11 @@ def decide(levels, vdd):
 
 
 def wrong_decisions(u2, decided, held, offset=OFFSET_BUDGET):
-    """Cycles whose bit, as decided or as held until the next decision, has the wrong sign.
+    """Cycles whose decision has the wrong sign, or whose latched bit changes before the next decision.
 
     u2[n] is the comparator's differential input in volts before decision n, decided[n] the bit
-    just after it and held[n] the same bit just before the next one. Inputs within the offset
-    budget of zero may go either way and are never counted.
+    just after it and held[n] the same bit just before the next one. A decision on an input within
+    the offset budget of zero may go either way, but once made it must hold.
     """
     u2 = np.asarray(u2, dtype=float)
     decided, held = np.asarray(decided), np.asarray(held)
@@ -42,9 +42,8 @@ def wrong_decisions(u2, decided, held, offset=OFFSET_BUDGET):
         raise WaveError("the decision check needs u2 and both bit reads, of equal, non-zero length")
     if not (np.all(np.abs(decided) == 1) and np.all(np.abs(held) == 1)):
         raise WaveError("bits must be +1 or -1")
-    clear = np.abs(u2) > offset
-    sign = np.where(u2 > 0, 1, -1)
-    return np.flatnonzero(clear & ((decided != sign) | (held != sign)))
+    against = (np.abs(u2) > offset) & (decided != np.where(u2 > 0, 1, -1))
+    return np.flatnonzero(against | (held != decided))
 
 
 def mean_error(bits, ideal):

@@ -68,11 +68,14 @@ def test_wrong_decisions_by_sign():
 
 
 def test_wrong_decisions_as_decided_or_as_held():
-    u2 = np.array([0.02, -0.02, 0.02])
-    decided = np.array([1, 1, 1])
-    held = np.array([1, -1, -1])
+    u2 = np.array([0.02, -0.02, 0.02, 0.005])
+    decided = np.array([1, 1, -1, 1])
+    held = np.array([1, 1, 1, 1])
     assert list(bitstream.wrong_decisions(u2, decided, held)) == [1, 2]
-    assert list(bitstream.wrong_decisions(u2, held, decided)) == [1, 2]
+    # a held bit that differs from the decision counts, small input or not
+    held = np.array([1, -1, -1, -1])
+    assert list(bitstream.wrong_decisions(u2, decided, held)) == [1, 2, 3]
+    assert list(bitstream.wrong_decisions(u2, held, decided)) == [1, 2, 3]
 
 
 def test_wrong_decisions_budget_edge():
