@@ -89,13 +89,4 @@ XS2PN san p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1
 XS2BP sbp p2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2BN sbn p2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-cwsump sump vss 3f
-cwsumn sumn vss 3f
-cwfoldp foldp vss 2f
-cwfoldn foldn vss 2f
-cwcmc cmc vss 3f
-
 .ends ota2
