@@ -1,12 +1,17 @@
 # nuthatch-sdm
 PYTHON ?= python3
 CONFIG := signoff/nuthatch.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 DATE := $(shell date +%Y-%m-%d)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test pytest signoff run tone clean
+# drawn cells, one script each under layout/
+LAYOUTS := ota2
 
-all: build/sac_ctrl.so
+.PHONY: all test pytest signoff run tone layout layout-png clean
+
+all: build/sac_ctrl.so layout
 
 build/sac_ctrl.so: rtl/sac_ctrl.sv scripts/build_sac.sh
 	bash scripts/build_sac.sh
@@ -14,8 +19,8 @@ build/sac_ctrl.so: rtl/sac_ctrl.sv scripts/build_sac.sh
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/sac_ctrl.so
-	signoff run $(CONFIG)
+signoff: build/sac_ctrl.so layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
@@ -30,6 +35,22 @@ run: build/sac_ctrl.so
 tone: build/sac_ctrl.so
 	mkdir -p runs
 	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE).txt
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic exits normally after a script error, so the GDS itself is the proof of a good run.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $* failed, see build/layout/$*.log" >&2; exit 1; }
+	@grep "^$*:" build/layout/$*.log
+
+# pictures of the drawn cells for the documents
+layout-png: $(LAYOUTS:%=doc/layout-%.png)
+
+doc/layout-%.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd cell=$* -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
