@@ -101,7 +101,7 @@ proc up {name side net} {
 
 # a dummy with gate, source and drain tied together
 proc dummy {name net {contact top}} {
-    global dev pending
+    global dev
     set d $dev($name)
     set x [dict get $d x]
     set y [dict get $d y]
@@ -391,7 +391,6 @@ foreach net $leftnets {
     set tracky(left,$net) {}
     set x [expr {$x - $pitch}]
 }
-set leftedge [expr {$x + $pitch - 0.5}]
 set x [expr {max($nring(right), $pring(right)) + 1.5}]
 foreach net $rightnets {
     set track(right,$net) $x
@@ -423,8 +422,8 @@ foreach row $rows {
 }
 
 # ring ties
-foreach {net region y} [list vss N [expr {([lindex $zone(N4) 0] + [lindex $zone(N4) 1]) / 2}] \
-                            vdd P [expr {([lindex $zone(P2) 0] + [lindex $zone(P2) 1]) / 2}]] {
+foreach {net y} [list vss [expr {([lindex $zone(N4) 0] + [lindex $zone(N4) 1]) / 2}] \
+                      vdd [expr {([lindex $zone(P2) 0] + [lindex $zone(P2) 1]) / 2}]] {
     rect m1 $track(left,$net) [expr {$y - 0.15}] -2.5 [expr {$y + 0.15}]
     via1 $track(left,$net) $y
     lappend tracky(left,$net) $y
