@@ -138,7 +138,8 @@ proc bar {names side exit net} {
 }
 
 # Channel above the current row: one bus a net, then the row's stubs up to their buses. Returns
-# the base of the next row.
+# the base of the next row. The two nets of a differential pair get like neighbours on both
+# sides, and foldp and foldn, where the second pole sits, are kept a bus apart.
 proc channel {name nets} {
     global pending rowtop pitch stub bus busx rowright rows
     set y [expr {$rowtop + 0.8}]
@@ -184,7 +185,7 @@ dummy DBOT2 vss
 bar $names bottom -1.0 cmc
 set nring(bottom) [expr {$bar - 1.2}]
 set zone(N4) [list $bar $rowtop]
-set rowbase [channel N4 {vss botp botn cmc}]
+set rowbase [channel N4 {botp vss botn cmc}]
 
 # Tail and bias diode, the diode and the vcasp source in the middle
 set bar $rowbase
@@ -233,7 +234,7 @@ dummy DINP2 vss top
 bar {MINP1 MINP2} bottom 10.4 sump
 bar {MINN1 MINN2} top -1.0 sumn
 set zone(N2) [list $bar $rowtop]
-set rowbase [channel N2 {vss tail foldp foldn sump sumn}]
+set rowbase [channel N2 {sump sumn tail foldp vss foldn}]
 
 # NMOS cascodes, their bias diode and the CMFB switches
 set bar $rowbase
@@ -264,7 +265,7 @@ foreach {name left right} {S2NP vcm sap S2NN vcm san S2BP vbn sbp S2BN vbn sbn} 
 }
 bar {S2NP S2NN S2BP S2BN} bottom 26.7 p2
 set zone(N1) [list $bar $rowtop]
-set rowbase [channel N1 {vss botp botn vcasn outp outn sap san vcm sbp sbn cmc vbn p1 p2}]
+set rowbase [channel N1 {botp vss botn vcasn outp outn vcm sap san sbp cmc sbn vbn p1 p2}]
 set nring(top) [expr {$rowbase - 0.3}]
 set pring(bottom) [expr {$rowbase + 1.2}]
 
@@ -293,7 +294,7 @@ foreach {name x left right} {S2PP 14.3 vcm sap S2PN 15.6 vcm san} {
 }
 bar {S2PP S2PN} bottom 13.3 p2b
 set zone(P3) [list $bar $rowtop]
-set rowbase [channel P3 {vdd foldp foldn outp outn vcasp sap san vcm p1b p2b}]
+set rowbase [channel P3 {foldp vdd foldn vcasp outp outn vcm sap san p1b p2b}]
 
 # PMOS mirror, two rows in common centroid: bias diode B, top sources P and N, one odd device X
 # The second row is the first one mirrored, so every group's centroid is the array's centre.
@@ -327,9 +328,9 @@ proc mirror {row odd oddnet} {
 }
 set counts {B 0 P 0 N 0}
 mirror 2 MPBC vcasn
-set rowbase [channel P2 {vdd ibias2 foldp foldn vcasn}]
+set rowbase [channel P2 {ibias2 foldp vdd foldn vcasn}]
 mirror 1 MPBN vbn
-set rowbase [channel P1 {vdd ibias2 foldp foldn vbn}]
+set rowbase [channel P1 {ibias2 foldp vdd foldn vbn}]
 set pring(top) [expr {$rowbase - 0.3}]
 
 # Substrate and well ties
@@ -384,7 +385,7 @@ rect nwell -3.0 [expr {$pring(bottom) - 0.5}] [expr {$pring(right) + 0.5}] [expr
 
 # Side tracks
 set leftnets {vdd ibias2 foldp foldn vbn vcasn vcasp botp botn tail vss}
-set rightnets {vcm sap san sbp sbn outp outn cmc vss}
+set rightnets {vcm sap san sbp sbn outp cmc outn vss}
 set x -4.0
 foreach net $leftnets {
     set track(left,$net) $x
@@ -434,7 +435,7 @@ foreach {net y} [list vss [expr {([lindex $zone(N4) 0] + [lindex $zone(N4) 1]) /
 # there: the bottom plate on metal3 and the top plate on metal4.
 set capx [expr {$rightedge + 1.5}]
 set captop -1e9
-foreach {name w top bottom row} {CCM 15 cmc vss N4  CSP 5 sap sbp N1  CSN 5 san sbn P3  CCP 5 outp cmc P2  CCN 5 outn cmc P1} {
+foreach {name w top bottom row} {CCM 15 cmc vss N4  CCP 5 outp cmc N1  CCN 5 outn cmc P3  CSP 5 sap sbp P2  CSN 5 san sbn P1} {
     set middle [expr {([lindex $zone($row) 0] + [lindex $zone($row) 1]) / 2}]
     set y [expr {$middle - 1.5}]
     if {$y < $captop + 1.5} {
