@@ -34,7 +34,7 @@ run: build/sac_ctrl.so
 # 4096-cycle transistor spectrum at tt, over an hour of CPU; the result is recorded, failed or not
 tone: build/sac_ctrl.so
 	mkdir -p runs
-	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE).txt
+	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE)-2048.txt
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -95,7 +95,9 @@ end
 let hysteresis_mv = (trips[0] - trips[1])*1e3
 let offset_mv = (trips[0] + trips[1])/2*1e3
 echo "hysteresis_mv = $&hysteresis_mv"
+let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 
 * delay with 1 mV of overdrive past each trip point, after a decision the other way
 * Decisions at 1, 3 and 5 us take -40 mV, 1 mV above the rising trip point and 1 mV

@@ -14,9 +14,13 @@ vreset reset_s 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
 rreset reset_s rst 1k
 
 .save v(vdd_s) i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
+.save v(bit) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(vinp) v(vinn)
 .tran 50n 128u
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 run
 * Averages over cycles 8 to 63, after reset and start-up. Each source's own power counts, and
 * a reference that sinks charge is counted as drawing it, since its buffer burns supply either way.
@@ -30,5 +34,16 @@ meas tran refn_w avg refn from=16u to=128u
 meas tran cm_w avg cm from=16u to=128u
 let power_uw = 1e6*(abs(supply_w) + abs(refp_w) + abs(refn_w) + abs(cm_w))
 echo "power_uw = $&power_uw"
+
+* per-cycle table for the decision check
+linearize v(bit) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(vinp) v(vinn)
+let bit = v(bit)
+let u1p = v(xdut.u1p)
+let u1n = v(xdut.u1n)
+let u2p = v(xdut.u2p)
+let u2n = v(xdut.u2n)
+let inp = v(vinp)
+let inn = v(vinn)
+wrdata samples.txt bit u1p u1n u2p u2n inp inn
 .endc
 .end

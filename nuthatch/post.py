@@ -104,6 +104,13 @@ def startup(table, args, vdd):
     print_decisions(decision_check(table, args, first, count, vdd))
 
 
+def power(table, args, vdd):
+    count = int(table["time"][-1] / args.period) - 2
+    if count < 8:
+        raise WaveError(f"only {count} cycles in the power run")
+    print_decisions(decision_check(table, args, 1, count, vdd))
+
+
 def tone(table, args, vdd):
     bits, u1, *_ = segment(table, args, 1 + args.settle, args.count, vdd)
     found = spectrum.analyse(bits, 1 / args.period, args.tone_bin)
@@ -128,7 +135,7 @@ def demo(table, args, vdd):
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m nuthatch.post")
-    parser.add_argument("bench", choices=["dcmean", "transfer", "startup", "tone", "demo"])
+    parser.add_argument("bench", choices=["dcmean", "transfer", "startup", "power", "tone", "demo"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--table", default="samples.txt")
     parser.add_argument("--period", type=float, default=2e-6)
@@ -151,7 +158,7 @@ def main(argv=None):
         if vdd is None:
             raise WaveError("no supply given: set SIGNOFF_VDD or --vdd")
         table = read_table(Path(args.dir) / args.table)
-        {"dcmean": dcmean, "transfer": transfer, "startup": startup, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
+        {"dcmean": dcmean, "transfer": transfer, "startup": startup, "power": power, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
     except (WaveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

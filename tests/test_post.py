@@ -119,3 +119,17 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
     write_table(tmp_path, [(0.5, 161)])
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert post.main(["dcmean", "--dir", str(tmp_path)]) == 1
+
+
+def test_power_counts_decisions(tmp_path, capsys):
+    cycle = clear_cycles(0.25, 64)[0]
+    write_table(tmp_path, [(0.25, 64)])
+    assert post.main(["power", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 0
+    write_table(tmp_path, [(0.25, 64)], flips={cycle: 0.75})
+    assert post.main(["power", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 1
+
+
+def test_power_needs_its_table(tmp_path):
+    assert post.main(["power", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
