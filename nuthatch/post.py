@@ -76,23 +76,6 @@ def dcmean(table, args, vdd):
     print_decisions(decision_check(table, args, 1, args.settle + args.count, vdd))
 
 
-def transfer(table, args, vdd):
-    pairs, worst_step, wrong = [], 0.0, []
-    for index, level in enumerate(args.levels):
-        start = index * args.segment_cycles
-        bits, *_ = segment(table, args, start + 1 + args.settle, args.count, vdd)
-        pairs.append((level, bits))
-        print(f"mean_{index} = {bits.mean():.6f}")
-        (_, error1), (_, error2) = step_figures(table, args, start + 1, args.settle + args.count, vdd)
-        worst_step = max(worst_step, error1, error2)
-        wrong.extend(decision_check(table, args, start + 1, args.settle + args.count, vdd))
-    error, level = bitstream.transfer_error(pairs)
-    print(f"max_error = {error:.6f}")
-    print(f"worst_input = {level:g}")
-    print(f"step_error_pct = {worst_step:.4f}")
-    print_decisions(wrong)
-
-
 def startup(table, args, vdd):
     first = args.first
     count = int((table["time"][-1] / args.period) - first - 1)
@@ -135,15 +118,13 @@ def demo(table, args, vdd):
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m nuthatch.post")
-    parser.add_argument("bench", choices=["dcmean", "transfer", "startup", "power", "tone", "demo"])
+    parser.add_argument("bench", choices=["dcmean", "startup", "power", "tone", "demo"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--table", default="samples.txt")
     parser.add_argument("--period", type=float, default=2e-6)
     parser.add_argument("--settle", type=int, default=32)
     parser.add_argument("--count", type=int, default=128)
     parser.add_argument("--input", type=float, default=0.5)
-    parser.add_argument("--levels", type=lambda text: [float(item) for item in text.split(",")], default=[-0.85, -0.25, 0.25, 0.85])
-    parser.add_argument("--segment-cycles", type=int, default=162)
     parser.add_argument("--first", type=int, default=0, help="start-up: first cycle after the supply ramp")
     parser.add_argument("--tone-bin", type=int, default=8)
     parser.add_argument("--vcm", type=float, default=0.9)
@@ -158,7 +139,7 @@ def main(argv=None):
         if vdd is None:
             raise WaveError("no supply given: set SIGNOFF_VDD or --vdd")
         table = read_table(Path(args.dir) / args.table)
-        {"dcmean": dcmean, "transfer": transfer, "startup": startup, "power": power, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
+        {"dcmean": dcmean, "startup": startup, "power": power, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
     except (WaveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

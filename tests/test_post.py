@@ -84,23 +84,6 @@ def test_dcmean_sees_a_dead_unit_three(tmp_path, capsys):
     assert found["step2_error_pct"] > 2.0
 
 
-def test_transfer_worst_level(tmp_path, capsys):
-    levels = [-0.85, -0.25, 0.25, 0.85]
-    write_table(tmp_path, [(level, 161) for level in levels])
-    assert post.main(["transfer", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["max_error"] < 0.04
-    assert found["mean_0"] == pytest.approx(-0.85, abs=0.04)
-    assert found["mean_3"] == pytest.approx(0.85, abs=0.04)
-    assert found["wrong_decisions"] == 0
-
-
-def test_transfer_catches_levels_in_the_wrong_order(tmp_path, capsys):
-    write_table(tmp_path, [(level, 161) for level in (0.85, 0.25, -0.25, -0.85)])
-    assert post.main(["transfer", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
-    assert figures(capsys.readouterr().out)["max_error"] > 1.0
-
-
 def test_missing_table_fails(tmp_path):
     assert post.main(["dcmean", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
 
