@@ -4,7 +4,7 @@ CONFIG := signoff/nuthatch.toml
 SIM := signoff sim $(CONFIG)
 DATE := $(shell date +%Y-%m-%d)
 
-.PHONY: all test pytest signoff run tone clean
+.PHONY: all test pytest signoff run tone crossings clean
 
 all: build/sac_ctrl.so
 
@@ -30,6 +30,18 @@ run: build/sac_ctrl.so
 tone: build/sac_ctrl.so
 	mkdir -p runs
 	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE).txt
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges,
+# outside CI; the result is recorded, failed or not
+CROSSINGS := ss_hot,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot
+CROSSING_BENCHES := ota1 ota2 comparator clockgen saclogic trimcharge
+crossings: build/sac_ctrl.so
+	mkdir -p runs
+	( for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2"; \
+		signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2; \
+		echo "exit status $$?"; \
+	done ) 2>&1 | tee runs/crossings-$(DATE).txt
 
 clean:
 	rm -rf build
