@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # drawn cells, one script each under layout/
 LAYOUTS := ota2
 
-.PHONY: all test pytest signoff run tone layout layout-png clean
+.PHONY: all test pytest signoff run tone crossings layout layout-png clean
 
 all: build/sac_ctrl.so layout
 
@@ -51,6 +51,18 @@ layout-png: $(LAYOUTS:%=doc/layout-%.png)
 
 doc/layout-%.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd cell=$* -rd gds=$< -rd png=$@
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges,
+# outside CI; the result is recorded, failed or not
+CROSSINGS := ss_hot,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_lowrc_cold,ss_lowrc_hot
+CROSSING_BENCHES := ota1 ota2 comparator clockgen saclogic trimcharge
+crossings: build/sac_ctrl.so
+	mkdir -p runs
+	( for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2"; \
+		signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2; \
+		echo "exit status $$?"; \
+	done ) 2>&1 | tee runs/crossings-$(DATE).txt
 
 clean:
 	rm -rf build
