@@ -39,50 +39,67 @@ cfilterwire bit_filter 0 5f
 .ic v(xdut.xota1.ctrl)=0
 
 * forced time points
-* ngspice steps across the StrongARM's regeneration in one step of a few tenths of a ns when
-* nothing else limits it, and a regenerative mode integrated with a step longer than about twice
-* its time constant comes out with the wrong sign, so the latch can decide against a 40 mV input.
-* Large steps over the strobe fall can also flip the held bit. The bench therefore forces time
-* points from digital ticks whose bridge sets a breakpoint at every edge: every 0.1 ns from the
-* clock's fall until 5 ns after the strobe rises, which covers the SR latch too, and every 2 ns
-* from the clock's rise until 5 ns after p1d rises, which covers the precharge and the logic's
-* update. The windows follow the clock phases at every corner
+* In a long step ngspice can integrate the StrongARM's regeneration with the wrong sign, and a
+* latched StrongARM or SR latch can land in its other state when a step of a few ns spans one of
+* the clock edges, so a decision can go against a 40 mV input or flip before the logic reads it.
+* The bench therefore forces time points from digital ticks whose bridges set a breakpoint at
+* every edge, in windows that follow the clock phases at every corner:
+*   every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises (the decision)
+*   every 0.5 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
+*   every 2 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
+*   rises (the phase edges, lclk and the DAC switching)
 * (doc/notes/comparator-regeneration-step.md).
 vpace_arm pace_arm_s 0 pwl(0 0 100n 0 101n 1)
 rpace_arm pace_arm_s 0 1meg
 apace_arm [pace_arm_s] [pace_arm] pace_level
 apace_clock_fall [clock_s] [pace_clock_high] pace_clock_fall
 apace_clock_rise [clock_s] [pace_clock_started] pace_clock_rise
-apace_strobe [xdut.strobe] [pace_strobe] pace_strobe
-apace_p1d [xdut.p1d] [pace_p1d] pace_strobe
+apace_strobe [xdut.strobe] [pace_strobe] pace_edge
+apace_p1d [xdut.p1d] [pace_p1d] pace_edge
+apace_p2d [xdut.p2d] [pace_p2d] pace_edge
 .model pace_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 .model pace_clock_fall adc_bridge in_low={0.9*vdd} in_high={0.9*vdd} rise_delay=1p fall_delay=1p
 .model pace_clock_rise adc_bridge in_low={0.1*vdd} in_high={0.1*vdd} rise_delay=1p fall_delay=1p
-.model pace_strobe adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-
-* decision window, fine ticks
+.model pace_edge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 apace_disarm pace_arm pace_disarm pace_inverter
+apace_clock_low pace_clock_started pace_clock_low pace_inverter
+
+* decision
 apace_decided pace_strobe pace_decided pace_decided
 apace_decision [pace_clock_high pace_decided pace_disarm] pace_decision pace_nor
 apace_fine [pace_decision pace_fine] pace_fine pace_fine
 apace_fine_out [pace_fine] [pace_fine_tick] pace_tick
 rpace_fine pace_fine_tick 0 1meg
-.model pace_decided d_buffer rise_delay=5n fall_delay=100n
+.model pace_decided d_buffer rise_delay=2.5n fall_delay=100n
 .model pace_fine d_nand rise_delay=100p fall_delay=100p
 
-* precharge window, coarse ticks
-apace_sampled pace_p1d pace_sampled pace_sampled
+* precharge
+apace_held pace_strobe pace_held pace_held
+apace_precharge [pace_clock_started pace_held pace_arm] pace_precharge pace_and
+apace_medium [pace_precharge pace_medium] pace_medium pace_medium
+apace_medium_out [pace_medium] [pace_medium_tick] pace_tick
+rpace_medium pace_medium_tick 0 1meg
+.model pace_held d_buffer rise_delay=1p fall_delay=5n
+.model pace_medium d_nand rise_delay=500p fall_delay=500p
+
+* phase edges
+apace_sampled pace_p1d pace_sampled pace_late
+apace_integrated pace_p2d pace_integrated pace_late
 apace_unsampled pace_sampled pace_unsampled pace_inverter
-apace_precharge [pace_clock_started pace_unsampled pace_arm] pace_precharge pace_and
-apace_coarse [pace_precharge pace_coarse] pace_coarse pace_coarse
+apace_unintegrated pace_integrated pace_unintegrated pace_inverter
+apace_phase1 [pace_clock_started pace_unsampled pace_arm] pace_phase1 pace_and
+apace_phase2 [pace_clock_low pace_unintegrated pace_arm] pace_phase2 pace_and
+apace_edges [pace_phase1 pace_phase2] pace_edges pace_or
+apace_coarse [pace_edges pace_coarse] pace_coarse pace_coarse
 apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick
 rpace_coarse pace_coarse_tick 0 1meg
-.model pace_sampled d_buffer rise_delay=5n fall_delay=1p
+.model pace_late d_buffer rise_delay=5n fall_delay=1p
 .model pace_coarse d_nand rise_delay=2n fall_delay=2n
 
 .model pace_inverter d_inverter rise_delay=1p fall_delay=1p
 .model pace_nor d_nor rise_delay=1p fall_delay=1p
 .model pace_and d_and rise_delay=1p fall_delay=1p
+.model pace_or d_or rise_delay=1p fall_delay=1p
 .model pace_tick dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
 * KLU is about 1.4 times faster than the default solver on these decks.

@@ -1,9 +1,9 @@
 """Command bench noise: capacitors and OTA1 simulated at the corner, then the noise sum.
 
-Run by signoff once a corner as python3 -m nuthatch.noisebench. It reads the sizes of Cs1,
-Cs2 and the second-stage DAC units from $SIGNOFF_NETLIST, measures their capacitance at the
-corner with the kit's MIM model, runs benches/noise_ota1.sp for OTA1's .noise, and prints
-each term and inband_uvrms. Any simulation or table that fails ends it with an error.
+Run by signoff once a corner as python3 -m nuthatch.noisebench. It reads the size of Cs1 from
+$SIGNOFF_NETLIST and those of Cs2 and the second-stage DAC units from the sc2 schematic,
+measures their capacitance at the corner with the kit's MIM model, runs benches/noise_ota1.sp
+for OTA1's .noise, and prints each term and inband_uvrms. Any simulation or table that fails ends it with an error.
 """
 
 import os
@@ -18,6 +18,7 @@ from .waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA_DECK = ROOT / "benches" / "noise_ota1.sp"
+SC2 = ROOT / "circuits" / "sc2.spice"
 VCM = 0.9
 
 
@@ -78,10 +79,13 @@ def main():
         celsius = float(environment("SIGNOFF_TEMP"))
         netlist = Path(netlist_path).read_text()
 
+        # sc2 is drawn, and its extracted netlist numbers the capacitors, so its sizes come from
+        # the schematic, which is what the noise row is estimated on.
+        schematic = SC2.read_text()
         groups = {
             "cs1": noise.mim_sizes(netlist, "sc1", "xcs"),
-            "cs2": noise.mim_sizes(netlist, "sc2", "xcs"),
-            "cdac": noise.mim_sizes(netlist, "sc2", "xcd"),
+            "cs2": noise.mim_sizes(schematic, "sc2", "xcs"),
+            "cdac": noise.mim_sizes(schematic, "sc2", "xcd"),
         }
         sizes = sorted(set(size for group in groups.values() for size in group))
         measured = dict(zip(sizes, capacitances(sizes, header, folder)))
