@@ -31,10 +31,12 @@ run: build/sac_ctrl.so
 		"nuthatch-sdm schematic, tt, -3 dBFS 3.9 kHz"
 	@echo "plot: build/run.png"
 
-# 4096-cycle transistor spectrum at tt, over an hour of CPU; the result is recorded, failed or not
+# 2048-cycle transistor spectrum at tt, a few hours of CPU; the result is recorded, failed or not
 tone: build/sac_ctrl.so
 	mkdir -p runs
 	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE)-2048.txt
+	$(PYTHON) -m nuthatch.plot spectrum build/signoff/nuthatch.sim.tone/spec/tone/tt/samples.txt \
+		runs/tone-tt-$(DATE)-2048.png "nuthatch-sdm schematic, tt, -3 dBFS 1220.7 Hz, 2048 cycles" 1.8 2048
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

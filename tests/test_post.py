@@ -116,3 +116,12 @@ def test_power_counts_decisions(tmp_path, capsys):
 
 def test_power_needs_its_table(tmp_path):
     assert post.main(["power", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_spectrum_plot_of_a_table(tmp_path):
+    from nuthatch import plot
+    write_table(tmp_path, [(0.5, 161)])
+    image = tmp_path / "spectrum.png"
+    assert plot.main(["spectrum", str(tmp_path / "samples.txt"), str(image), "ideal loop", "1.8", "128"]) == 0
+    assert image.stat().st_size > 1000
+    assert plot.main(["spectrum", str(tmp_path / "missing.txt"), str(image), "x", "1.8", "128"]) == 1
