@@ -13,23 +13,25 @@
 * a step stays below 0.31 % with none.
 
 * bridge, every level reset to vcm in phase 1
+* The reset PMOS are standard devices. bridge3 rises to within 60 mV of the supply at the
+* largest code, and an lvt PMOS leaked 70 mV of it away in phase 2 at fs, 85 C and 1.62 V.
 XCB1 top bridge1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS1_1 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS1_2 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB1N bridge1 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XCB2 bridge1 bridge2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_1 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_2 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_3 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB2N bridge2 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XCB3 bridge2 bridge3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS3_1 bridge3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB3N bridge3 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3P bridge3 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3P bridge3 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half step, vcm to vrefp
 * One Cu over half the bits' swing gives the half step without a capacitor smaller than Cu.

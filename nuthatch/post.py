@@ -81,9 +81,10 @@ def startup(table, args, vdd):
     count = int((table["time"][-1] / args.period) - first - 1)
     if count <= 8:
         raise WaveError(f"only {count} cycles after the ramp")
-    bits, _, _, _, common1, common2 = segment(table, args, first, count, vdd)
+    bits, u1, u2, inputs, common1, common2 = segment(table, args, first, count, vdd)
     cycles = bitstream.startup_cycles(common1[:-1], common2[:-1], bits, args.vcm)
     print(f"cycles = {cycles}")
+    print_steps(loopcheck.step_errors(u1, u2, bits, inputs, skip=args.startup_skip))
     print_decisions(decision_check(table, args, first, count, vdd))
 
 
@@ -126,6 +127,7 @@ def parse(argv):
     parser.add_argument("--count", type=int, default=128)
     parser.add_argument("--input", type=float, default=0.5)
     parser.add_argument("--first", type=int, default=0, help="start-up: first cycle after the supply ramp")
+    parser.add_argument("--startup-skip", type=int, default=24, help="start-up: steps left out of the step check")
     parser.add_argument("--tone-bin", type=int, default=8)
     parser.add_argument("--vcm", type=float, default=0.9)
     parser.add_argument("--vdd", type=float, default=None)

@@ -125,3 +125,18 @@ def test_spectrum_plot_of_a_table(tmp_path):
     assert plot.main(["spectrum", str(tmp_path / "samples.txt"), str(image), "ideal loop", "1.8", "128"]) == 0
     assert image.stat().st_size > 1000
     assert plot.main(["spectrum", str(tmp_path / "missing.txt"), str(image), "x", "1.8", "128"]) == 1
+
+
+def test_startup_prints_the_loop_step_figures(tmp_path, capsys):
+    # the ideal loop from a cleared state stands for the modulator after its supply ramp
+    write_table(tmp_path, [(0.0, 70)])
+    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", "1.8", "--first", "1"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["step_error_pct"] < 1e-3
+    assert found["wrong_decisions"] == 0
+
+
+def test_startup_sees_a_dead_unit_three(tmp_path, capsys):
+    write_table(tmp_path, [(0.0, 70)], unit3=0.0)
+    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", "1.8", "--first", "1"]) == 0
+    assert figures(capsys.readouterr().out)["step2_error_pct"] > 2.0
