@@ -48,25 +48,42 @@ cfilterwire bit_filter 0 5f
 *   every 0.5 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
 *   every 2 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
 *   rises (the phase edges, lclk and the DAC switching)
-* (doc/notes/comparator-regeneration-step.md).
+* Ticks start once the supply is up (doc/notes/comparator-regeneration-step.md).
 vpace_arm pace_arm_s 0 pwl(0 0 100n 0 101n 1)
 rpace_arm pace_arm_s 0 1meg
-apace_arm [pace_arm_s] [pace_arm] pace_level
+apace_arm [pace_arm_s] [pace_arm_time] pace_level
+apace_supply [vdd] [pace_supply] pace_supply
+apace_armed [pace_arm_time pace_supply] pace_arm pace_and
 apace_clock_fall [clock_s] [pace_clock_high] pace_clock_fall
 apace_clock_rise [clock_s] [pace_clock_started] pace_clock_rise
 apace_strobe [xdut.strobe] [pace_strobe] pace_edge
 apace_p1d [xdut.p1d] [pace_p1d] pace_edge
 apace_p2d [xdut.p2d] [pace_p2d] pace_edge
 .model pace_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+.model pace_supply adc_bridge in_low={0.95*vdd} in_high={0.95*vdd} rise_delay=1p fall_delay=1p
 .model pace_clock_fall adc_bridge in_low={0.9*vdd} in_high={0.9*vdd} rise_delay=1p fall_delay=1p
 .model pace_clock_rise adc_bridge in_low={0.1*vdd} in_high={0.1*vdd} rise_delay=1p fall_delay=1p
 .model pace_edge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 apace_disarm pace_arm pace_disarm pace_inverter
 apace_clock_low pace_clock_started pace_clock_low pace_inverter
 
+* Each window also closes a fixed time after its clock edge, so that a phase which never comes
+* (while the supply ramps, say) cannot leave the ticks running for the rest of the half cycle.
+apace_fall_recent pace_clock_high pace_fall_recent pace_after20
+apace_fall_stale pace_fall_recent pace_fall_stale pace_inverter
+apace_rise_late40 pace_clock_started pace_rise_late40 pace_late40
+apace_rise_fresh40 pace_rise_late40 pace_rise_fresh40 pace_inverter
+apace_rise_late120 pace_clock_started pace_rise_late120 pace_late120
+apace_rise_fresh120 pace_rise_late120 pace_rise_fresh120 pace_inverter
+apace_fall_late120 pace_clock_low pace_fall_late120 pace_late120
+apace_fall_fresh120 pace_fall_late120 pace_fall_fresh120 pace_inverter
+.model pace_after20 d_buffer rise_delay=1p fall_delay=20n
+.model pace_late40 d_buffer rise_delay=40n fall_delay=1p
+.model pace_late120 d_buffer rise_delay=120n fall_delay=1p
+
 * decision
 apace_decided pace_strobe pace_decided pace_decided
-apace_decision [pace_clock_high pace_decided pace_disarm] pace_decision pace_nor
+apace_decision [pace_clock_high pace_decided pace_disarm pace_fall_stale] pace_decision pace_nor
 apace_fine [pace_decision pace_fine] pace_fine pace_fine
 apace_fine_out [pace_fine] [pace_fine_tick] pace_tick
 rpace_fine pace_fine_tick 0 1meg
@@ -75,7 +92,7 @@ rpace_fine pace_fine_tick 0 1meg
 
 * precharge
 apace_held pace_strobe pace_held pace_held
-apace_precharge [pace_clock_started pace_held pace_arm] pace_precharge pace_and
+apace_precharge [pace_clock_started pace_held pace_arm pace_rise_fresh40] pace_precharge pace_and
 apace_medium [pace_precharge pace_medium] pace_medium pace_medium
 apace_medium_out [pace_medium] [pace_medium_tick] pace_tick
 rpace_medium pace_medium_tick 0 1meg
@@ -87,8 +104,8 @@ apace_sampled pace_p1d pace_sampled pace_late
 apace_integrated pace_p2d pace_integrated pace_late
 apace_unsampled pace_sampled pace_unsampled pace_inverter
 apace_unintegrated pace_integrated pace_unintegrated pace_inverter
-apace_phase1 [pace_clock_started pace_unsampled pace_arm] pace_phase1 pace_and
-apace_phase2 [pace_clock_low pace_unintegrated pace_arm] pace_phase2 pace_and
+apace_phase1 [pace_clock_started pace_unsampled pace_arm pace_rise_fresh120] pace_phase1 pace_and
+apace_phase2 [pace_clock_low pace_unintegrated pace_arm pace_fall_fresh120] pace_phase2 pace_and
 apace_edges [pace_phase1 pace_phase2] pace_edges pace_or
 apace_coarse [pace_edges pace_coarse] pace_coarse pace_coarse
 apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick

@@ -44,16 +44,18 @@ the part is on signoff/pending.
      - The step is coupled into both outputs through equal bench capacitors with the real load
        attached, the jump is printed and held to 100 mV ± 10 %, and the error is taken against an
        identical run without the step.
-     - cmfb1 and cmfb2 benches, rows cmfb1_jump and cmfb2_jump. The planted CMFB fault is not
-       built yet.
+     - cmfb1 and cmfb2 benches, rows cmfb1_jump and cmfb2_jump. The planted fault
+       ota2_cmfb_refresh_phase (OTA2's refresh switches on phase 2) fails cmfb2_settle at ss_cold
+       (2.37 mV, schematic, by hand and in the fault's own copy on 2026-12-23).
    * - R5
      - In phase 1 OTA2's feedback factor rises from 0.67 to 0.94 while its load falls, so 60 deg in
        phase 2 can be 26 to 51 deg in phase 1, and reset was not measured.
      - serious
      - The ota1 and ota2 benches break the loop with the networks of phase 1, phase 2 and reset and
        print the least margin.
-     - ota1_pm and ota2_pm at every corner. The crossing of ss transistors with low R and C is not
-       run yet.
+     - ota1_pm and ota2_pm at every corner, and integ2_pm on the extracted second integrator. The
+       crossing of ss transistors with low R and C gave 84.5 deg (cold) and 85.3 deg (hot) for OTA2
+       (runs/crossings-2026-12-23.txt).
    * - R6
      - Referred through Cs1/Ci1, OTA1's in-band noise read 5.3 times high, and its sampled wideband
        noise and the second stage's kT/C were left out.
@@ -97,7 +99,9 @@ the part is on signoff/pending.
      - The kit's sf section holds fast NMOS and slow PMOS.
      - minor
      - Crossings read sf and fs by their content.
-     - Not run yet (crossings come before the corners close).
+     - The crossings of 2026-12-23 read parameters_fet_sf.spice and parameters_fet_fs.spice
+       (runs/crossings-2026-12-23.txt). OTA1's gain over its swing is unmet at fs_hot and ff_hot_low
+       and is listed in signoff/pending.
    * - C1
      - With en3 stuck low between the logic and sc2, the loop from u1 = 0, u2 = 0.006, e = 0 at
        x = 0.5 repeats +-+-+++++++-, whose mean is exactly 0.5, and x = 0.25 and 0.85 stay within
