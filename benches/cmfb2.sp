@@ -88,12 +88,12 @@ cwoutb_n outb_n 0 15f
 * common-mode step 200 ns into the fourth phase 2, through equal MIM capacitors
 vstep step_s 0 pwl(0 0 8.7u 0 8.71u 1)
 rstep step_s step 200
-xcstepp step outa_p sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xcstepn step outa_n sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcstepp step outa_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xcstepn step outa_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 vquiet quiet_s 0 0
 rquiet quiet_s quiet 200
-xcquietp quiet outb_p sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xcquietn quiet outb_n sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcquietp quiet outb_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xcquietn quiet outb_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * operating point of the CMFB
 * cmc has no DC path. For the operating point it is held through 1 kH at the value that
