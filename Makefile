@@ -7,7 +7,7 @@ DATE := $(shell date +%Y-%m-%d)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # drawn cells, one script each under layout/
-LAYOUTS := ota2
+LAYOUTS := ota2 sc2
 
 .PHONY: all test pytest signoff run tone crossings layout layout-png clean
 
