@@ -153,16 +153,4 @@ XMRSPP sump rstb outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 XMRSNN sumn rst outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRSNP sumn rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimate
-cwtopp topp vss 9f
-cwtopn topn vss 9f
-cwsump sump vss 5f
-cwsumn sumn vss 5f
-cwsamp samp vss 5f
-cwsamn samn vss 5f
-cwdac12p dac12p vss 3f
-cwdac12n dac12n vss 3f
-cwdac3p dac3p vss 3f
-cwdac3n dac3n vss 3f
-
 .ends sc2

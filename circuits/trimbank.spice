@@ -8,9 +8,9 @@
 *
 * A charge q on bridge3 reaches top as q/338. The levels total 4, 5 and 18 Cu with 1 Cu in
 * series between them, and 18 x (5 - 1/18) x (4 - 1/4.94) = 338. One magnitude bit (1 Cu over
-* 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.296 %, or 0.277 % with
-* the wire estimates below. 15.5 steps stay above 3.9 % with twice the estimated wiring, and
-* a step stays below 0.31 % with none.
+* 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.296 % with no wiring.
+* With about 1 fF of wiring for each Cu that a net reaches it was 0.277 %, and 15.5 steps stayed
+* above 3.9 % with twice that. The drawn wiring comes from the layout of sc2.
 
 * bridge, every level reset to vcm in phase 1
 * The reset PMOS are standard devices. bridge3 rises to within 60 mV of the supply at the
@@ -91,18 +91,5 @@ XCT3_8 bridge3 plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMT3D plate3 pick3b rail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT3R plate3 rest vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT3S plate3 pick3b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-* About 1 fF for each Cu that a net reaches in the array, because the units of the bank are
-* spread through the common-centroid array of sc2.
-cwbridge1 bridge1 vss 4f
-cwbridge2 bridge2 vss 5f
-cwbridge3 bridge3 vss 18f
-cwhalf half vss 1f
-cwplate0 plate0 vss 1f
-cwplate1 plate1 vss 2f
-cwplate2 plate2 vss 4f
-cwplate3 plate3 vss 8f
-cwrail rail vss 2f
 
 .ends trimbank
