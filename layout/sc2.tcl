@@ -195,8 +195,9 @@ proc ring {contact diffusion x1 y1 x2 y2} {
 # Capacitor arrays
 # Every unit is the 5 x 5 um Cu. Its bottom plate is brought up to a metal4 strip on its right
 # by the generator, so both plates leave on metal4 stubs straight down to the channel under the
-# row, where via3 lands them on metal3 buses.
-set unitx 7.5
+# row, where via3 lands them on metal3 buses. Other metal3 must keep 1.2 um from a bottom plate
+# and 1.34 um from the MIM layer, which sets the pitch of the units and the gap to the buses.
+set unitx 8.1
 proc unit {name cx cy} {
     generate sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5
     select cell $name
@@ -221,7 +222,7 @@ proc short {x1 x2 cy} {
 }
 
 # One array: rows from the bottom, each a list of unit codes, and the channel under each row.
-# kinds maps a code to its name prefix, top plate and bottom plate; D is a dummy.
+# kinds maps a code to its name prefix, top plate and bottom plate. X is a dummy.
 proc capacitors {block x0 y0 kinds rows slots dummies} {
     global unitx
     set counts {}
@@ -238,20 +239,20 @@ proc capacitors {block x0 y0 kinds rows slots dummies} {
     if {$dummies} {
         set cy [expr {$y0 + 2.7}]
         lappend centres $cy
-        set y [expr {$cy + 3.2}]
+        set y [expr {$cy + 4.15}]
     } else {
         set y [expr {$y0 + 0.5}]
     }
     foreach units $rows slot $slots {
         set channel $block:array[llength $centres]
-        set cy [expr {[channel $channel $block $y $slot] + 3.2}]
+        set cy [expr {[channel $channel $block $y $slot] + 4.15}]
         lappend centres $cy
         set column 0
         foreach code $units {
             set cx [lindex $cxs [expr {$column - $first}]]
             incr column
             lassign [dict get $kinds $code] prefix upper lower
-            if {$code eq "D"} {
+            if {$code eq "X"} {
                 unit ${block}_DUMMY[incr spare] $cx $cy
                 short [expr {$column == 1 ? $left : $cx}] [expr {$column == $columns ? $right : $cx}] $cy
                 continue
@@ -260,7 +261,7 @@ proc capacitors {block x0 y0 kinds rows slots dummies} {
             unit ${block}_$prefix[dict get $counts $prefix] $cx $cy
             plates $cx $cy $channel [net $upper] [net $lower]
         }
-        set y [expr {$cy + 3.2}]
+        set y [expr {$cy + 4.15}]
     }
     if {$dummies} {
         # The dummy ring reaches vss through one stub of its bottom-left unit in the first row.
@@ -271,7 +272,7 @@ proc capacitors {block x0 y0 kinds rows slots dummies} {
         via3 $x $to
         lappend ::busx($block:array1,vss) $x
 
-        set top [expr {[lindex $centres end] + 8.8}]
+        set top [expr {[lindex $centres end] + 10.7}]
         lappend centres $top
         foreach cy [list [lindex $centres 0] $top] {
             foreach cx $cxs {
@@ -330,13 +331,19 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
 }
 
 # Fields of tracks, left to right
-# The bridge nets of each trim bank keep to the outer field, away from every clock track.
+# Each block has a field of its own on either side, so buses that cross a field all come from
+# the same side and never meet. The bridge nets of each trim bank keep to its outer field, away
+# from every clock track.
 set fields {
     outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half bridge3 bridge2 bridge1}
     innerp {vss vdd topp trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vcm vrefp vrefn drive rest
-            restb rst rstb p1d p1db p2 p2b p2d p2db up12 dp12 up3 dp3 inp samp dac12p dac3p outp sump}
-    innern {sumn outn dac3n dac12n samn inn un3 dn3 un12 dn12 restb rest drive vrefn vrefp vcm
-            p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 topn vdd vss}
+            restb}
+    mainp {vss vdd topp trim4 trim4b p1 p1b vcm vrefp vrefn drive rest restb rst rstb p1d p1db p2
+           p2b p2d p2db up12 dp12 up3 dp3 inp samp dac12p dac3p outp sump}
+    mainn {sumn outn dac3n dac12n samn inn un3 dn3 un12 dn12 restb rest drive vrefn vrefp vcm p1b
+           p1 trim4b trim4 topn vdd vss}
+    innern {restb rest drive vrefn vrefp vcm p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 topn vdd
+            vss}
     outern {bridge1 bridge2 bridge3 half plate3 plate2 plate1 plate0 pick3b pick2b pick1b pick0b}
 }
 proc field {name x} {
@@ -415,7 +422,7 @@ proc trim {side x0} {
 set mainkinds {
     A {XCIP sump outp}  B {XCIN sumn outn}  S {XCSP topp samp}  T {XCSN topn samn}
     D {XCDP topp dac12p}  E {XCDN topn dac12n}  F {XCDP3_ topp dac3p}  G {XCDN3_ topn dac3n}
-    D {DUMMY vss vss}
+    X {DUMMY vss vss}
 }
 # Common centroid about the middle of the array: row 5 is row 0 turned half round, row 4 is
 # row 1, and row 3 is row 2 with unit 3's P and N units exchanged. The two dummies inside
@@ -423,8 +430,8 @@ set mainkinds {
 set mainrows {
     {A B A B B A B A}
     {B A B A A B A B}
-    {D S T D F E T S}
-    {S T E G D T S D}
+    {X S T D F E T S}
+    {S T E G D T S X}
     {B A B A A B A B}
     {A B A B B A B A}
 }
@@ -505,21 +512,21 @@ proc main {x0} {
 # Blocks and fields, left to right
 set x [expr {[field outerp 0.0] + 1.5}]
 set netmap {top topp sel trim4b selb trim4 m0 trim0 m1 trim1 m2 trim2 m3 trim3}
-set blocks [list [list P outerp innerp]]
+set blocks [list [list P outerp innerp] [list main mainp mainn] [list N innern outern]]
 set x [expr {[trim P $x] + 1.5}]
-set x [expr {[field innerp $x] + 1.5}]
-lappend blocks [list main innerp innern]
+set x [expr {[field innerp $x] + 2.0}]
+set x [expr {[field mainp $x] + 1.5}]
 set x [expr {[main $x] + 1.5}]
+set x [expr {[field mainn $x] + 2.0}]
 set x [expr {[field innern $x] + 1.5}]
 set netmap {top topn sel trim4 selb trim4b m0 trim0 m1 trim1 m2 trim2 m3 trim3}
-lappend blocks [list N innern outern]
 set x [expr {[trim N $x] + 1.5}]
 set netmap {}
 field outern $x
 
 # Joining channel under the blocks
-channel joins * -16.0 {vss vdd vcm vrefp vrefn p1 p1b drive rest restb trim4 trim4b trim0 trim1
-                       trim2 trim3}
+channel joins * -18.0 {vss vdd vcm vrefp vrefn p1 p1b drive rest restb trim4 trim4b trim0 trim1
+                       trim2 trim3 topp topn}
 
 # Buses, each from its stubs to the tracks of its block's fields
 foreach item $channels {
@@ -560,8 +567,7 @@ foreach item $channels {
 }
 
 # Ring ties, on metal1 from the supply tracks
-# Ties of two blocks cross the same field, so a tie that would meet another of the other supply
-# moves up by a micron.
+# A tie that would meet one of the other supply moves up by a micron.
 set ties {}
 foreach item $blocks {
     lassign $item block left right
@@ -604,8 +610,8 @@ proc pin {net layer x y} {
 foreach net {vss vdd vcm vrefp vrefn p1 p1b trim4 trim0 trim1 trim2 trim3} {
     pin $net m3 [expr {$track(innerp,$net) + 0.4}] $bus(joins,$net)
 }
-foreach {field net} {innerp rst innerp p1d innerp p1db innerp p2 innerp p2b innerp p2d innerp p2db
-                     innerp inp innerp sump innerp outp innern inn innern sumn innern outn} {
+foreach {field net} {mainp rst mainp p1d mainp p1db mainp p2 mainp p2b mainp p2d mainp p2db
+                     mainp inp mainp sump mainp outp mainn inn mainn sumn mainn outn} {
     set ys [lsort -real $tracky($field,$net)]
     pin $net m2 $track($field,$net) [expr {[lindex $ys 0] + 0.5}]
 }
