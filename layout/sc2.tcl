@@ -65,7 +65,7 @@ proc net {name} {
 # The kit's generator draws a single-finger device around its channel centre, with the source
 # and drain contacts at +-(l/2 + 0.145) and the gate contacts at +-(w/2 + g), g being 0.275 um
 # for NMOS and 0.32 um for PMOS. A device is placed by the bottom of its diffusion and keeps
-# only the gate contact on the side of its channel.
+# only the gate contact that faces its channel.
 proc device {name type w l x base side} {
     global dev rowtop rowright
     set pmos [string match *pfet* $type]
@@ -90,7 +90,7 @@ proc device {name type w l x base side} {
     set rowright [expr {max($rowright, $x + $width / 2.0)}]
 }
 
-proc up {name side net} {
+proc stub {name side net} {
     global dev pending
     set d $dev($name)
     set offset [expr {[dict get $d l] / 2.0 + 0.145}]
@@ -122,8 +122,8 @@ proc row {x step base side specs} {
         if {$spec ne "skip"} {
             lassign $spec name type w l left control right
             device $name $type $w $l $x $base $side
-            up $name left [net $left]
-            up $name right [net $right]
+            stub $name left [net $left]
+            stub $name right [net $right]
             gate $name $side [net $control]
         }
         set x [expr {$x + $step}]
@@ -131,15 +131,18 @@ proc row {x step base side specs} {
     return $rowtop
 }
 
-# A channel of buses from y up, one slot a list of nets that share it side by side. Stubs
-# waiting below are landed at once; those of the row above are landed by land.
+# A channel of buses from y up, one slot a list of nets that share it side by side. A net marked
+# with = is a shield and runs the whole width of its block. Stubs waiting below are landed at
+# once; those of the row above are landed by land.
 proc channel {name block y slots} {
-    global bus busx channels pitch
+    global bus busx channels pitch shield
     set mapped {}
     foreach slot $slots {
         set names {}
         foreach item $slot {
-            set item [net $item]
+            set full [string match =* $item]
+            set item [net [string trimleft $item =]]
+            set shield($name,$item) $full
             set bus($name,$item) $y
             set busx($name,$item) {}
             lappend names $item
@@ -295,12 +298,12 @@ proc capacitors {block x0 y0 kinds rows slots dummies} {
 
 # A block of devices: logic pair, switch pair and the array on top. Returns its right edge.
 proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayargs} {
-    global rowtop rowright blocks zone
+    global rowtop rowright zone extent
     set rowright $x0
     set x [expr {$x0 + 3.0}]
 
     # logic NMOS up, logic PMOS down
-    set ringa [expr {0.0}]
+    set ringa 0.0
     set top [row $x 2.7 [expr {$ringa + 1.0}] bottom $logicn]
     set ringatop [expr {$top + 0.35}]
     set top [channel $name:logic $name [expr {$ringatop + 0.8}] $logicslots]
@@ -310,6 +313,7 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
     land $name:logic
 
     # switch PMOS up, switch NMOS down
+    # The gate contacts of the two PMOS rows face each other 0.7 um apart.
     set base [expr {$base + 0.84 + 0.64 + 0.7}]
     set top [row [expr {$x + 1.45}] 2.9 $base bottom $switchp]
     set ringptop [expr {$top + 0.35}]
@@ -327,24 +331,27 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
     set zone($name) [list [expr {$x0 + 1.0}] $right $ringa $ringatop $ringp $ringptop $ringb $ringbtop]
 
     lassign [capacitors $name [expr {$x0 + 0.5}] [expr {$ringbtop + 1.5}] {*}$arrayargs] arrayright
-    return [expr {max($right + 0.5, $arrayright)}]
+    set edge [expr {max($right + 0.5, $arrayright)}]
+    set extent($name) [list [expr {$x0 + 0.5}] $edge]
+    return $edge
 }
 
 # Fields of tracks, left to right
 # Each block has a field of its own on either side, so buses that cross a field all come from
-# the same side and never meet. The bridge nets of each trim bank keep to its outer field, away
-# from every clock track.
+# the same side and never meet. The bridge nets of each trim bank run in its outer field next to
+# the block, where no clock track runs, and its plates and half lie between them and the pick
+# lines.
 set fields {
-    outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half bridge3 bridge2 bridge1}
-    innerp {vss vdd topp trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vcm vrefp vrefn drive rest
-            restb}
-    mainp {vss vdd topp trim4 trim4b p1 p1b vcm vrefp vrefn drive rest restb rst rstb p1d p1db p2
-           p2b p2d p2db up12 dp12 up3 dp3 inp samp dac12p dac3p outp sump}
-    mainn {sumn outn dac3n dac12n samn inn un3 dn3 un12 dn12 restb rest drive vrefn vrefp vcm p1b
-           p1 trim4b trim4 topn vdd vss}
-    innern {restb rest drive vrefn vrefp vcm p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 topn vdd
-            vss}
-    outern {bridge1 bridge2 bridge3 half plate3 plate2 plate1 plate0 pick3b pick2b pick1b pick0b}
+    outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half vss bridge3 vcm bridge2}
+    innerp {bridge1 vss topp vcm trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vdd vrefp vrefn drive
+            rest restb}
+    mainp {vss vdd trim4 trim4b p1 p1b drive rest restb rst rstb p1d p1db p2 p2b p2d p2db up12 dp12
+           up3 dp3 inp samp dac12p dac3p vrefn outp vrefp topp vcm sump}
+    mainn {sumn vcm topn vrefp outn vrefn dac3n dac12n samn inn un3 dn3 un12 dn12 restb rest drive
+           p1b p1 trim4b trim4 vdd vss}
+    innern {restb rest drive vrefn vrefp vdd p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 vcm topn
+            vss bridge1}
+    outern {bridge2 vcm bridge3 vss half plate3 plate2 plate1 plate0 pick3b pick2b pick1b pick0b}
 }
 proc field {name x} {
     global fields track tracky pitch
@@ -370,11 +377,11 @@ set trimrows {
     {b1 s1 s1 b2 s2}
 }
 set trimslots {
-    {bridge3 plate3}
-    {bridge3 plate2 plate3}
-    {bridge3 plate0 plate1 plate2}
-    {vss bridge2 bridge3 half}
-    {vss top bridge1 bridge2}
+    {plate3 =vss bridge3}
+    {plate2 plate3 =vss bridge3}
+    {plate0 plate1 plate2 =vss bridge3}
+    {half =vss bridge3 =vcm bridge2}
+    {top =vss bridge1 =vcm bridge2}
 }
 proc trim {side x0} {
     global trimkinds trimrows trimslots netmap
@@ -411,7 +418,7 @@ proc trim {side x0} {
     }
     set logicslots {vss {g0x g1x g2x g3x} sel m0 m1 m2 m3 pick0b pick1b pick2b pick3b vdd}
     set switchslots {p1 p1b drive sel selb rest restb pick0b pick1b pick2b pick3b vrefp hx rail
-                     vrefn plate0 plate1 plate2 plate3 half vcm bridge3 bridge2 bridge1}
+                     vrefn plate0 plate1 plate2 plate3 half =vcm bridge3 =vss bridge2 =vdd bridge1}
     set right [block $side $x0 $logicn $logicp $logicslots $switchp $switchn $switchslots \
                    [list $trimkinds $trimrows $trimslots 0]]
     set netmap {}
@@ -435,13 +442,15 @@ set mainrows {
     {B A B A A B A B}
     {A B A B B A B A}
 }
+# The buses of a capacitor's two plates lie a vss shield apart, because their coupling would add
+# to that capacitor alone and move the ratios of Cs2, Ci2 and the DAC units.
 set mainslots {
-    {vss sump outp outn sumn}
-    {sump outp outn sumn}
-    {samp topp dac12p dac3p dac12n topn samn}
-    {samp topp dac12p dac3n dac12n topn samn}
-    {sump outp outn sumn}
-    {sump outp outn sumn}
+    {outp outn =vss sump sumn}
+    {outp outn =vss sump sumn}
+    {samp dac12p dac3p dac12n samn =vss topp topn}
+    {samp dac12p dac3n dac12n samn =vss topp topn}
+    {outp outn =vss sump sumn}
+    {outp outn =vss sump sumn}
 }
 
 proc main {x0} {
@@ -502,8 +511,8 @@ proc main {x0} {
         [list XMTSNN $nl 2 0.15 sumn p2 topn] [list XMTVNN $nl 2 0.15 topn p1 vcm] \
         [list XMSVNN $nl 2 0.15 vcm p2d samn] [list XMSINN $nl 2 0.15 samn p1d inn]]
     # P and N nets of a pair share a slot, each reaching its own side's field
-    set switchslots {{inp inn} {samp samn} {topp topn} {sump sumn} {outp outn} {dac12p dac12n}
-                     {dac3p dac3n} vcm vrefn vrefp p1 p1b p2 p2b p1d p1db p2d p2db rst rstb rest
+    set switchslots {{inp inn} {samp samn} {dac12p dac12n} {dac3p dac3n} vrefn {outp outn} vrefp
+                     {topp topn} vcm {sump sumn} =vss p2 p2b p1 p1b p1d p1db p2d p2db rst rstb rest
                      restb {up12 un12} {dp12 dn12} {up3 un3} {dp3 dn3}}
     return [block main $x0 $logicn $logicp $logicslots $switchp $switchn $switchslots \
                 [list $mainkinds $mainrows $mainslots 1]]
@@ -541,6 +550,9 @@ foreach item $channels {
         foreach net $slot {
             set xs $busx($name,$net)
             set y $bus($name,$net)
+            if {$shield($name,$net)} {
+                lappend xs {*}$extent($block)
+            }
             foreach field $reach {
                 if {[info exists track($field,$net)]} {
                     lappend xs $track($field,$net)
