@@ -86,6 +86,8 @@ cwoutb_p outb_p 0 15f
 cwoutb_n outb_n 0 15f
 
 * common-mode step 200 ns into the fourth phase 2, through equal MIM capacitors
+* The outputs' common-mode load moves by about 20 % over the corners, more than the jump's
+* window allows, so a first run finds the jump a 1 V step makes and the step is scaled to 100 mV.
 vstep step_s 0 pwl(0 0 8.7u 0 8.71u 1)
 rstep step_s step 200
 xcstepp step outa_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
@@ -132,6 +134,22 @@ let middle = ($low + $high)/2
 alter vcmchold dc = middle
 
 save v(outa_p) v(outa_n) v(outb_p) v(outb_n)
+
+* step size
+* A step that needs more than 2 V couples through less than the real load, and gives no figure.
+tran 0.5n 8.8u 0 2n
+let cmdiff = 1e3*((v(outa_p) + v(outa_n)) - (v(outb_p) + v(outb_n)))/2
+meas tran unit_jump max cmdiff from=8.7u to=8.8u
+let step_v = 100/unit_jump
+set step_v = $&step_v
+destroy all
+if $step_v gt 2 | $step_v lt 0
+  echo "cmfb2: a 1 V step moves the outputs by under 50 mV, no figures"
+  quit 1
+end
+echo "step_v = $step_v"
+alter @vstep[pwl] = [ 0 0 8.7u 0 8.71u $step_v ]
+
 tran 0.5n 9.9u 0 2n
 let cmdiff = 1e3*((v(outa_p) + v(outa_n)) - (v(outb_p) + v(outb_n)))/2
 let cma = (v(outa_p) + v(outa_n))/2
@@ -143,9 +161,11 @@ if finish gt 9.8e-6 & length(jump_peak) gt 0 & length(settle_raw) gt 0
   let jump_mv = jump_peak
   let settle_mv = abs(settle_raw)*100/jump_mv
   let cm_offset_mv = 1e3*(cm_before - 0.9)
+  let cm_offset_abs_mv = abs(cm_offset_mv)
   echo "jump_mv = $&jump_mv"
   echo "settle_mv = $&settle_mv"
   echo "cm_offset_mv = $&cm_offset_mv"
+  echo "cm_offset_abs_mv = $&cm_offset_abs_mv"
 end
 .endc
 

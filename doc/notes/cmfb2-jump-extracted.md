@@ -1,14 +1,22 @@
-# cmfb2: jump under 90 mV at ff_hot with ota2 extracted
+# cmfb2: jump out of its window once ota2 and sc2 were drawn
 
-With the extracted ota2 in place of its schematic (a copy of signoff/nuthatch.toml that gives
-ota2 its layout), cmfb2 at ff_hot printed jump_mv = 89.48, under the 90 mV floor of the
-cmfb2_jump row (93.4 on the schematic). tt gave 94.49 (98.15 on the schematic). The bench
-couples a 1 V step into both outputs through two 4.6 x 4.6 um MIM capacitors, and the jump is
-their share of the outputs' whole common-mode capacitance, about 460 fF. The drawn wiring adds
-about 27 fF to each output, which is 4 to 5 % of the jump. The settling figure is unaffected
-(settle_mv 0.0037 at both corners).
+The cmfb2 bench couples a 1 V step into both outputs of the second integrator through two equal
+MIM capacitors, and the jump is their share of the outputs' whole common-mode capacitance. With
+ota2 extracted, ff_hot read 89.5 mV against the 90 mV floor of cmfb2_jump. With sc2 drawn too,
+each output carries about 143 fF of extracted wiring and plate capacitance, and the jump read
+76.6, 86.9 and 70.9 mV at tt, ss_cold and ff_hot (2026-12-24, signoff sim, extracted). Between
+ss_cold and ff_hot the load moves by 23 %, more than the 90 to 110 mV window, so no fixed step
+capacitor can serve every corner. Larger step capacitors would also load the OTA beyond what
+the modulator gives it.
 
-Reordering the buses and moving CCP and CCN next to the output buses took off only 1 to 3 fF
-(89.18 became 89.48). The wiring to sc2 will add more once sc2 is drawn. The step capacitors of
-benches/cmfb2.sp are sized for the old estimates. They must be resized for the drawn loads
-before ota2's layout key goes into signoff/nuthatch.toml, and this is not done yet.
+The bench now runs twice. The first run stops just after the step and reads the jump that 1 V
+makes, and the second scales the step to give 100 mV. A step that would need more than 2 V
+means that it reaches the outputs through less than their real load (through off switches,
+say), and the bench then prints no figure. The jump now reads 99.65 to 100.0 mV and settle_mv
+0.0059 to 0.0083 mV over the three corners, extracted.
+
+Since the step is scaled, a CMFB that holds the outputs resistively near vcm can still pass
+the settling row. The planted fault ota2_cmfb_crossed_complements does that: settle_mv stays at
+0.93 mV or below, while the output common mode sits 143 mV above vcm at ss_cold. The new row
+cmfb2_cm_offset holds the common mode before the step within 30 mV of vcm (8.2 to 16.8 mV on
+the drawn design) and catches it.
