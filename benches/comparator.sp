@@ -55,7 +55,7 @@ while $direction < 2
   let value = 1.8 - value
   set pre_n = $&value
   set step = 0
-  while $step < 14
+  while $step < 11
     let trial = ($below + $above)/2
     let test_p = 0.9 + trial/2
     let test_n = 0.9 - trial/2

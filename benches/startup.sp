@@ -25,7 +25,7 @@ rinn vinn_s vinn 1k
 vreset reset_s 0 pwl(0 0 20u {vdd} 20.5u {vdd} 20.502u 0)
 rreset reset_s rst 1k
 
-.tran 50n 148u
+.tran 50n 116u
 
 .include $ROOT/benches/samples.inc
 .end
