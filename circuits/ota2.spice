@@ -74,8 +74,11 @@ XCCN outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCM cmc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * CMFB refresh, across the outputs in phase 1 and across vcm and vbn in phase 2
-XCSP sap sbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN san sbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Wiring on the cmc-side plates (about 20 fF each once drawn) carries vbn to cmc every cycle
+* and moves the output common mode by Cp/Cs (vbn - cmc). At one Cu that was 12 to 17 mV, so
+* each refresh capacitor is four Cu (1.8 to 5.6 mV, extracted).
+XCSP sap sbp sky130_fd_pr__cap_mim_m3_1 w=20 l=5
+XCSN san sbn sky130_fd_pr__cap_mim_m3_1 w=20 l=5
 XS1NP sap p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1PP sap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1NN san p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

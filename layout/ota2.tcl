@@ -435,14 +435,14 @@ foreach {net y} [list vss [expr {([lindex $zone(N4) 0] + [lindex $zone(N4) 1]) /
 # there: the bottom plate on metal3 and the top plate on metal4.
 set capx [expr {$rightedge + 1.5}]
 set captop -1e9
-foreach {name w top bottom row} {CCM 15 cmc vss N4  CCP 5 outp cmc N1  CCN 5 outn cmc P3  CSP 5 sap sbp P2  CSN 5 san sbn P1} {
+foreach {name w l top bottom row} {CCM 15 15 cmc vss N4  CCP 5 5 outp cmc N1  CCN 5 5 outn cmc P3  CSP 20 5 sap sbp P2  CSN 20 5 san sbn P1} {
     set middle [expr {([lindex $zone($row) 0] + [lindex $zone($row) 1]) / 2}]
     set y [expr {$middle - 1.5}]
     if {$y < $captop + 1.5} {
         error "capacitor $name overlaps the one below"
     }
-    generate sky130_fd_pr__cap_mim_m3_1 $name $capx $y w $w l $w
-    set captop [expr {$y + $w + 0.4}]
+    generate sky130_fd_pr__cap_mim_m3_1 $name $capx $y w $w l $l
+    set captop [expr {$y + $l + 0.4}]
     set upper [expr {$middle + 0.45}]
     set lower [expr {$middle - 0.45}]
     rect m3 $track(right,$bottom) [expr {$lower - 0.2}] [expr {$capx + 0.2}] [expr {$lower + 0.2}]

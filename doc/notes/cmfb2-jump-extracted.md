@@ -18,5 +18,6 @@ say), and the bench then prints no figure. The jump now reads 99.65 to 100.0 mV 
 Since the step is scaled, a CMFB that holds the outputs resistively near vcm can still pass
 the settling row. The planted fault ota2_cmfb_crossed_complements does that: settle_mv stays at
 0.93 mV or below, while the output common mode sits 143 mV above vcm at ss_cold. The new row
-cmfb2_cm_offset holds the common mode before the step within 30 mV of vcm (8.2 to 16.8 mV on
-the drawn design) and catches it.
+cmfb2_cm_offset holds the common mode before the step within 30 mV of vcm and catches it. On
+the drawn design it read 8.2 to 16.8 mV, and 1.8 to 5.6 mV once the refresh capacitors grew
+(ota2-cmfb-offset-extracted.md).
