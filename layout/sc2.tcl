@@ -202,16 +202,22 @@ proc ring {contact diffusion x1 y1 x2 y2} {
 # and 1.34 um from the MIM layer, which sets the pitch of the units and the gap to the buses.
 set unitx 8.1
 proc unit {name cx cy} {
+    global flip
     generate sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5
     select cell $name
+    if {$flip < 0} {
+        sideways
+    }
     move to [expr {$cx - 3.43}] [expr {$cy - 2.7}]
     select clear
 }
 
+# flip is -1 while the P trim bank is drawn, whose units are turned left to right
+set flip 1
 proc plates {cx cy channel top bottom} {
-    global bus busx
-    foreach {x net half from} [list [expr {$cx - 0.73}] $top 0.2 [expr {$cy - 2.0}] \
-                                    [expr {$cx + 3.17}] $bottom 0.24 [expr {$cy - 2.4}]] {
+    global bus busx flip
+    foreach {x net half from} [list [expr {$cx - 0.73 * $flip}] $top 0.2 [expr {$cy - 2.0}] \
+                                    [expr {$cx + 3.17 * $flip}] $bottom 0.24 [expr {$cy - 2.4}]] {
         set to $bus($channel,$net)
         rect m4 [expr {$x - $half}] [expr {$to - 0.165}] [expr {$x + $half}] $from
         via3 $x $to
@@ -330,7 +336,15 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
     rect nwell [expr {$x0 + 0.5}] [expr {$ringp - 0.5}] [expr {$right + 0.5}] [expr {$ringptop + 0.5}]
     set zone($name) [list [expr {$x0 + 1.0}] $right $ringa $ringatop $ringp $ringptop $ringb $ringbtop]
 
-    lassign [capacitors $name [expr {$x0 + 0.5}] [expr {$ringbtop + 1.5}] {*}$arrayargs] arrayright
+    # The N trim bank keeps its array to the right, away from its inner field, as the P bank
+    # does to the left.
+    set arrayx [expr {$x0 + 0.5}]
+    if {$name eq "N"} {
+        lassign $arrayargs kinds rows
+        set width [expr {$::unitx * ([llength [lindex $rows 0]] - 1) + 6.86}]
+        set arrayx [expr {max($arrayx, $right + 0.5 - $width)}]
+    }
+    lassign [capacitors $name $arrayx [expr {$ringbtop + 1.5}] {*}$arrayargs] arrayright
     set edge [expr {max($right + 0.5, $arrayright)}]
     set extent($name) [list [expr {$x0 + 0.5}] $edge]
     return $edge
@@ -338,20 +352,22 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
 
 # Fields of tracks, left to right
 # Each block has a field of its own on either side, so buses that cross a field all come from
-# the same side and never meet. The bridge nets of each trim bank run in its outer field next to
-# the block, where no clock track runs, and its plates and half lie between them and the pick
-# lines.
+# the same side and never meet. In a trim bank bridge3, the plates, half and the pick lines
+# leave on the outer side and the rest on the inner side. bridge1 and bridge2 go inner with
+# their resets, so their buses stay short and pass no plate or half; a femtofarad from a plate
+# to bridge1 moves its bit by about a sixth of a step. bridge3 stays outer, away from the top
+# plate, which it would otherwise reach past the bridge.
 set fields {
-    outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half vss bridge3 vcm bridge2}
-    innerp {bridge1 vss topp vcm trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vdd vrefp vrefn drive
-            rest restb}
+    outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half vss bridge3 vcm}
+    innerp {vss bridge1 vcm bridge2 vdd topp trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vrefp
+            vrefn drive rest restb}
     mainp {vss vdd trim4 trim4b p1 p1b drive rest restb rst rstb p1d p1db p2 p2b p2d p2db up12 dp12
            up3 dp3 inp samp dac12p dac3p vrefn outp vrefp topp vcm sump}
     mainn {sumn vcm topn vrefp outn vrefn dac3n dac12n samn inn un3 dn3 un12 dn12 restb rest drive
            p1b p1 trim4b trim4 vdd vss}
-    innern {restb rest drive vrefn vrefp vdd p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 vcm topn
-            vss bridge1}
-    outern {bridge2 vcm bridge3 vss half plate3 plate2 plate1 plate0 pick3b pick2b pick1b pick0b}
+    innern {restb rest drive vrefn vrefp p1b p1 trim4b trim4 trim3 trim2 trim1 trim0 topn vdd
+            bridge2 vcm bridge1 vss}
+    outern {vcm bridge3 vss half plate3 plate2 plate1 plate0 pick3b pick2b pick1b pick0b}
 }
 proc field {name x} {
     global fields track tracky pitch
@@ -372,7 +388,7 @@ set trimkinds {
 set trimrows {
     {3 3 3 3 3}
     {2 2 3 3 3}
-    {0 1 1 2 2}
+    {2 1 0 1 2}
     {s2 s2 b3 s3 h}
     {b1 s1 s1 b2 s2}
 }
@@ -381,7 +397,7 @@ set trimslots {
     {plate2 plate3 =vss bridge3}
     {plate0 plate1 plate2 =vss bridge3}
     {half =vss bridge3 =vcm bridge2}
-    {top =vss bridge1 =vcm bridge2}
+    {top =vss bridge1 =vdd bridge2}
 }
 proc trim {side x0} {
     global trimkinds trimrows trimslots netmap
@@ -418,9 +434,23 @@ proc trim {side x0} {
     }
     set logicslots {vss {g0x g1x g2x g3x} sel m0 m1 m2 m3 pick0b pick1b pick2b pick3b vdd}
     set switchslots {p1 p1b drive sel selb rest restb pick0b pick1b pick2b pick3b vrefp hx rail
-                     vrefn plate0 plate1 plate2 plate3 half =vcm bridge3 =vss bridge2 =vdd bridge1}
+                     vrefn plate0 plate1 plate2 plate3 half =vcm bridge3 =vss bridge2 =vdd bridge1
+                     =vss}
+    set rows $trimrows
+
+    # The rows above are drawn for the N bank, whose inner field is on its left. The P bank is
+    # its mirror image, so that the buses of both banks have the same lengths and neighbours.
+    if {$side eq "P"} {
+        foreach list {logicn logicp switchp switchn} {
+            set $list [lreverse [set $list]]
+        }
+        set rows [lmap units $rows {lreverse $units}]
+        set ::flip -1
+    }
+
     set right [block $side $x0 $logicn $logicp $logicslots $switchp $switchn $switchslots \
-                   [list $trimkinds $trimrows $trimslots 0]]
+                   [list $trimkinds $rows $trimslots 0]]
+    set ::flip 1
     set netmap {}
     return $right
 }
