@@ -6,18 +6,18 @@
 * offset moves with the corner and shifts a capacitor smaller than Cu by more than Cu, which
 * made the step of a bank of 2 x 2 um capacitors follow the corner.
 *
-* A charge q on bridge3 reaches top as q/338. The levels total 4, 5 and 18 Cu with 1 Cu in
-* series between them, and 18 x (5 - 1/18) x (4 - 1/4.94) = 338. One magnitude bit (1 Cu over
-* 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.296 % with no wiring.
-* With about 1 fF of wiring for each Cu that a net reaches it was 0.277 %, and 15.5 steps stayed
-* above 3.9 % with twice that. The drawn wiring comes from the layout of sc2.
+* A charge q on bridge3 reaches top as q/303. The levels total 3, 6 and 18 Cu with 1 Cu in
+* series between them, and 18 x (6 - 1/18) x (3 - 1/5.94) = 303. One magnitude bit (1 Cu over
+* 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.330 % with no wiring.
+* The counts are sized for the drawn wiring of sc2, about 30, 46 and 100 fF to quiet nets on
+* bridge1, bridge2 and bridge3, which bring the step to about 0.275 % on the extracted layout.
+* The schematic alone has no wiring and reads the larger step.
 
 * bridge, every level reset to vcm in phase 1
 * The reset PMOS are standard devices. bridge3 rises to within 60 mV of the supply at the
 * largest code, and an lvt PMOS leaked 70 mV of it away in phase 2 at fs, 85 C and 1.62 V.
 XCB1 top bridge1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS1_1 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCS1_2 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB1N bridge1 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -25,6 +25,7 @@ XCB2 bridge1 bridge2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_1 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_2 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_3 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS2_4 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB2N bridge2 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

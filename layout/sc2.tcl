@@ -390,7 +390,7 @@ set trimrows {
     {2 2 3 3 3}
     {2 1 0 1 2}
     {s2 s2 b3 s3 h}
-    {b1 s1 s1 b2 s2}
+    {b1 s1 b2 s2 s2}
 }
 set trimslots {
     {plate3 =vss bridge3}
