@@ -540,10 +540,12 @@ proc main {x0} {
         [list XMD12VNN $nl 1 0.15 dac12n p1d vcm] [list XMRSNN $nl 1 0.15 outn rst sumn] \
         [list XMTSNN $nl 2 0.15 sumn p2 topn] [list XMTVNN $nl 2 0.15 topn p1 vcm] \
         [list XMSVNN $nl 2 0.15 vcm p2d samn] [list XMSINN $nl 2 0.15 samn p1d inn]]
-    # P and N nets of a pair share a slot, each reaching its own side's field
+    # P and N nets of a pair share a slot, each reaching its own side's field. rest and restb
+    # lie between p1 and p1b, which run the whole width as they do, so the stubs and tracks of
+    # topp and topn that cross them see the same neighbours on both sides.
     set switchslots {{inp inn} {samp samn} {dac12p dac12n} {dac3p dac3n} vrefn {outp outn} vrefp
-                     {topp topn} vcm {sump sumn} =vss p2 p2b p1 p1b p1d p1db p2d p2db rst rstb rest
-                     restb {up12 un12} {dp12 dn12} {up3 un3} {dp3 dn3}}
+                     {topp topn} vcm {sump sumn} =vss p2 p2b p1 rest restb p1b p1d p1db p2d p2db
+                     rst rstb {up12 un12} {dp12 dn12} {up3 un3} {dp3 dn3}}
     return [block main $x0 $logicn $logicp $logicslots $switchp $switchn $switchslots \
                 [list $mainkinds $mainrows $mainslots 1]]
 }
@@ -565,7 +567,24 @@ field outern $x
 
 # Joining channel under the blocks
 channel joins * -18.0 {vss vdd vcm vrefp vrefn p1 p1b drive rest restb trim4 trim4b trim0 trim1
-                       trim2 trim3 topp topn}
+                       trim2 trim3}
+
+# Top plates to the trim banks
+# topp and topn cross from the main block's fields to the trim banks' inner fields between two
+# array channels of the main block, where only capacitor tracks run, and beside the trim banks'
+# shunt row, clear of every plate unit. Through the joining channel they crossed the tracks of
+# rest, restb and drive, which swing with en3, and 0.04 fF more on one side than the other
+# moved unit 3's even charge by about 0.2 %.
+set strapy [expr {($bus(main:array2,sumn) + $bus(main:array3,samp)) / 2.0}]
+foreach {inner outer net} {innerp mainp topp innern mainn topn} {
+    set a $track($inner,$net)
+    set b $track($outer,$net)
+    rect m3 [expr {min($a, $b) - 0.2}] [expr {$strapy - 0.2}] [expr {max($a, $b) + 0.2}] [expr {$strapy + 0.2}]
+    foreach field [list $inner $outer] {
+        via2 $track($field,$net) $strapy
+        lappend tracky($field,$net) $strapy
+    }
+}
 
 # Buses, each from its stubs to the tracks of its block's fields
 foreach item $channels {
