@@ -354,9 +354,10 @@ proc block {name x0 logicn logicp logicslots switchp switchn switchslots arrayar
 # Each block has a field of its own on either side, so buses that cross a field all come from
 # the same side and never meet. In a trim bank bridge3, the plates, half and the pick lines
 # leave on the outer side and the rest on the inner side. bridge1 and bridge2 go inner with
-# their resets, so their buses stay short and pass no plate or half; a femtofarad from a plate
-# to bridge1 moves its bit by about a sixth of a step. bridge3 stays outer, away from the top
-# plate, which it would otherwise reach past the bridge.
+# their resets, so their buses stay short and pass no plate or half. A femtofarad from a plate
+# moves its bit by about two steps on bridge1, a third of a step on bridge2 and seven steps on
+# the top plate. bridge3 stays outer, away from the top plate, which it would otherwise reach
+# past the bridge.
 set fields {
     outerp {pick0b pick1b pick2b pick3b plate0 plate1 plate2 plate3 half vss bridge3 vcm}
     innerp {vss bridge1 vcm bridge2 vdd topp trim0 trim1 trim2 trim3 trim4 trim4b p1 p1b vrefp
