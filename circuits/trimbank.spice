@@ -9,9 +9,9 @@
 * A charge q on bridge3 reaches top as q/303. The levels total 3, 6 and 18 Cu with 1 Cu in
 * series between them, and 18 x (6 - 1/18) x (3 - 1/5.94) = 303. One magnitude bit (1 Cu over
 * 0.8 V) against unit 3's differential charge (2 x Cu x 0.4 V) is then 0.330 % with no wiring.
-* The counts are sized for the drawn wiring of sc2, about 30, 46 and 100 fF to quiet nets on
-* bridge1, bridge2 and bridge3, which bring the step to about 0.275 % on the extracted layout.
-* The schematic alone has no wiring and reads the larger step.
+* The counts are sized for the extracted layout of sc2, which adds about 30, 46 and 100 fF on
+* bridge1, bridge2 and bridge3 (wiring and the 2.6 fF that Magic finds on each unit) and brings
+* the step to about 0.27 %. The schematic alone reads the larger step.
 
 * bridge, every level reset to vcm in phase 1
 * The reset PMOS are standard devices. bridge3 rises to within 60 mV of the supply at the
