@@ -577,11 +577,11 @@ channel joins * -18.0 {vss vdd vcm vrefp vrefn p1 p1b drive rest restb trim4 tri
 # rest, restb and drive, which swing with en3, and 0.04 fF more on one side than the other
 # moved unit 3's even charge by about 0.2 %.
 set strapy [expr {($bus(main:array2,sumn) + $bus(main:array3,samp)) / 2.0}]
-foreach {inner outer net} {innerp mainp topp innern mainn topn} {
+foreach {inner mainfield net} {innerp mainp topp innern mainn topn} {
     set a $track($inner,$net)
-    set b $track($outer,$net)
+    set b $track($mainfield,$net)
     rect m3 [expr {min($a, $b) - 0.2}] [expr {$strapy - 0.2}] [expr {max($a, $b) + 0.2}] [expr {$strapy + 0.2}]
-    foreach field [list $inner $outer] {
+    foreach field [list $inner $mainfield] {
         via2 $track($field,$net) $strapy
         lappend tracky($field,$net) $strapy
     }
