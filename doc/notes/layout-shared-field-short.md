@@ -11,3 +11,7 @@ Each block now has a field on either side for itself alone, so every bus in a fi
 from the same side, and the buses of one block never share a height. Nets that two blocks use
 go down their tracks to the joining channel under the blocks. This includes topp and topn,
 which reach the trim banks' top plates there.
+
+Later, topp and topn were moved off the joining channel to a strap between two channels of the
+main array, because their coupling to rest and drive there unbalanced unit 3
+(trim-extracted-coupling.md).

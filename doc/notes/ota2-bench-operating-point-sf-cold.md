@@ -18,3 +18,8 @@ reset 79.3), with the outputs within 1 mV of vcm. The bench's own gain copy read
 sf_cold, and the clocked cmfb2 bench at sf_cold read a 97.5 mV jump and 0.0035 mV of settling
 error, so the block works there. The bench's hold is to be replaced by such a servo so that the
 figure comes from the bench itself.
+
+On 2026-12-24, with ota2 and sc2 extracted, four-Cu refresh capacitors and the larger
+comparator, the bench found its operating point at sf_cold and read 80.7 deg
+(`signoff sim crossings/crossings.toml ota2`, runs/crossings-2026-12-24.txt). The hold is
+unchanged, so the same failure can come back with another load.

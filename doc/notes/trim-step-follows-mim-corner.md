@@ -77,3 +77,10 @@ this.
 The whole circuit still converts with the new bank. dcmean at tt (schematic) reads a mean error
 of 0 and a step error of 0.0101 % of full scale (`signoff sim signoff/nuthatch.toml dcmean
 --corner tt --samples 0`).
+
+## Later
+
+Once sc2 was drawn, the extracted wiring on the bridge nets brought the step below the range,
+and the levels became 3, 6 and 18 Cu (still 25 Cu a side), sized for the drawn wiring. With no
+wiring at all the step is then 0.330 %, so the bank is now judged only extracted
+(trim-extracted-coupling.md).
