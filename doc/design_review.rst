@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, with behavioural
 loop calculations and no transistor simulation. A second reading of the plan added three cases
-(C1 to C3). Each row below gives the failing case, its severity, the fix or the reason for none,
+(C1 to C3), the review of the first cut's runs six more (F1 to F6), and drawing the second
+integrator one (L1). Each row below gives the failing case, its severity, the fix or the reason for none,
 and what covers it now. "Not built yet" means that the part which carries the fix comes later, and
 the part is on signoff/pending.
 
@@ -128,3 +129,56 @@ the part is on signoff/pending.
      - serious
      - OTA1's DC gain is measured over ±0.41 V at every corner, and the model is to take that curve.
      - Row ota1_gain_swing at every corner. The model's gain curve is not built yet.
+   * - F1
+     - The bit disagreed with the sign of u2 beyond 10 mV in 2 to 10 % of the cycles of every
+       whole-circuit run of the first cut, and no row saw it.
+     - serious
+     - The solver stepped over the StrongARM's regeneration and let latches flip in steps that
+       spanned clock edges. Forced time points in windows that follow the clock phases
+       (benches/chip.inc, doc/notes/comparator-regeneration-step.md). One wrong decision that
+       remained in a mismatch sample was a real offset of about 11 mV, and the comparator's pair
+       and latch were doubled (doc/notes/comparator-offset-whole-circuit.md).
+     - wrong_decisions on every whole-circuit bench, rows decisions_dcmean,
+       decisions_dcmean_mismatch, decisions_transfer, decisions_startup and decisions_power, none
+       allowed; tests/test_bitstream.py checks the count on known cases.
+   * - F2
+     - The trim step followed the MIM corner and the range at ff_hot was ±3.46 %.
+     - serious
+     - Every capacitor of the bank is the Cu unit behind a three-level bridge, sized for the drawn
+       wiring, and the bridge resets are standard-threshold PMOS
+       (doc/notes/trim-step-follows-mim-corner.md, trim-extracted-coupling.md).
+     - Row trim_range (the smaller end, at least 3.9 %) beside trim_step_min and trim_step_max,
+       on the extracted sc2 at every corner; dac3_imbalance_mismatch over 8 samples.
+   * - F3
+     - The step error over the mismatch samples read up to 1.83 %, and one sample held a single
+       large error.
+     - serious
+     - With F1 mended the single error is gone. The measurement fits a constant offset of either
+       integrator and prints it apart from the loop error.
+     - Row loop_step_error_mismatch over 8 samples; tests/test_loopcheck.py checks the split on a
+       case with a known offset.
+   * - F4
+     - The stretch rows model_dr, sac_step_cut and trim_hd2_untrimmed were not listed.
+     - minor
+     - Listed under keys with no colon until their benches exist.
+     - signoff/pending.
+   * - F5
+     - CI took 37 minutes on 8 cores and the transfer bench started last.
+     - serious
+     - KLU, a shorter start-up run and a shorter comparator search. The locked row order starts
+       the dcmean runs first, and the transfer bench runs its four levels side by side.
+     - The CI time and CPU total in the README, from a named run.
+   * - F6
+     - No transistor spectrum existed.
+     - serious
+     - A 2048-cycle record on an odd bin, `make tone`.
+     - runs/tone-tt-2026-12-24-2048.txt and its spectrum plot.
+   * - L1
+     - The drawn second integrator moved three figures: the trim bank's steps and range, OTA2's
+       output common mode and the cmfb2 bench's jump.
+     - serious
+     - Mirrored trim banks with their bridge and top nets rerouted and the levels resized,
+       four-Cu refresh capacitors in OTA2's CMFB, and a cmfb2 step scaled to 100 mV at each
+       corner.
+     - Rows trim_*, cmfb2_cm_offset, cmfb2_jump and integ2_pm on the extracted cells; the planted
+       faults ota2_cmfb_crossed_complements, ota2_cap_via_missing and sc2_bridge_reset_lvt.
