@@ -20,6 +20,6 @@ error, so the block works there. The bench's hold is to be replaced by such a se
 figure comes from the bench itself.
 
 On 2026-12-24, with ota2 and sc2 extracted, four-Cu refresh capacitors and the larger
-comparator, the bench found its operating point at sf_cold and read 80.7 deg
+comparator, the bench found its operating point at sf_cold and read 85.0 deg
 (`signoff sim crossings/crossings.toml ota2`, runs/crossings-2026-12-24.txt). The hold is
 unchanged, so the same failure can come back with another load.
