@@ -80,9 +80,10 @@ the part is on signoff/pending.
      - serious
      - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
        recorded, and the cycle rate is measured on dcmean first.
-     - transfer_error row at tt. The measured rate is about 3.3 s of CPU a cycle with 442
-       transistors, and CI took 63 minutes, both in the README. The first `make tone` was stopped
-       unfinished, as runs/tone-tt-2026-12-23.txt records.
+     - transfer_error row at tt. A whole-circuit cycle costs about 2.9 s of CPU at tt with the
+       second integrator extracted, and the CI run of 2026-12-24 took 29 minutes and 212 minutes
+       of CPU on 8 cores, both in the README; the CPU total is listed in signoff/pending. A
+       2048-cycle `make tone` finished in 1.7 hours (runs/tone-tt-2026-12-24-2048.txt).
    * - R9
      - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch
        row.
