@@ -41,7 +41,7 @@ tone: build/sac_ctrl.so
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic exits normally after a script error, so the GDS itself is the proof of a good run.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1

@@ -20,6 +20,8 @@ set pending {}
 set rowtop 0.0
 set rowright 0.0
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 # The generators must run in internal units (0.005 um), or they lose track of the new instance.
 proc generate {device name x y args} {
     units internal
@@ -28,30 +30,6 @@ proc generate {device name x y args} {
     box values $x $y $x $y
     magic::gencell sky130::$device $name {*}$args
     units microns
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# vias, each with its enclosure stretched along the wire that it lands on
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 # Device geometry
@@ -363,6 +341,7 @@ proc ring {contact diffusion x1 y1 x2 y2 rungs} {
     }
 }
 
+# substrate and well ties
 set nwidth 0.0
 set pwidth 0.0
 set nrungs {}
