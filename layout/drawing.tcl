@@ -24,9 +24,7 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
-# Substrate and well ties
-# A ring of taps around each region, with a rung across every channel inside it, keeps each
-# device within the 15 um of a tap that latch-up rules ask for.
+# substrate and well ties
 proc tapline {contact diffusion x1 y1 x2 y2} {
     set left [expr {$x1 - 0.085}]
     set bottom [expr {$y1 - 0.085}]

@@ -314,34 +314,6 @@ set pring(top) [expr {$rowbase - 0.3}]
 # Substrate and well ties
 # A ring of taps around each region, with a rung across every channel inside it, keeps each
 # device within the 15 um of a tap that latch-up rules ask for.
-proc tapline {contact diffusion x1 y1 x2 y2} {
-    set left [expr {$x1 - 0.085}]
-    set bottom [expr {$y1 - 0.085}]
-    set right [expr {$x2 + 0.085}]
-    set top [expr {$y2 + 0.085}]
-    rect locali $left $bottom $right $top
-    rect $diffusion $left $bottom $right $top
-    if {$x1 == $x2} {
-        set cut [list $left [expr {$bottom + 0.4}] $right [expr {$top - 0.4}]]
-    } else {
-        set cut [list [expr {$left + 0.4}] $bottom [expr {$right - 0.4}] $top]
-    }
-    rect $contact {*}$cut
-    rect mcon {*}$cut
-    rect m1 [expr {$left - 0.03}] [expr {$bottom - 0.03}] [expr {$right + 0.03}] [expr {$top + 0.03}]
-}
-
-proc ring {contact diffusion x1 y1 x2 y2 rungs} {
-    tapline $contact $diffusion $x1 $y1 $x2 $y1
-    tapline $contact $diffusion $x1 $y2 $x2 $y2
-    tapline $contact $diffusion $x1 $y1 $x1 $y2
-    tapline $contact $diffusion $x2 $y1 $x2 $y2
-    foreach y $rungs {
-        tapline $contact $diffusion $x1 $y $x2 $y
-    }
-}
-
-# substrate and well ties
 set nwidth 0.0
 set pwidth 0.0
 set nrungs {}
