@@ -56,7 +56,7 @@ that of a conventional loop while the first integrator takes smaller steps.
 | SAC logic enables against the rule | 0 | 0 | 0 | 0 |  | schematic | saclogic |
 
 The figures come from the whole CI run (`bash .ci/run`) on a clean clone of commit 08ae695 on
-2026-12-24, which ran `signoff run signoff/nuthatch.toml` and `signoff run signoff/integ2.toml`.
+2026-12-24 (a second run on 595ec2c gave the same figures), which ran `signoff run signoff/nuthatch.toml` and `signoff run signoff/integ2.toml`.
 "Extracted" marks the benches that hold the drawn ota2 or sc2, which signoff simulates from
 their extracted netlists (every whole-circuit bench, ota2, cmfb2, trimcharge and dacimbalance).
 The other blocks are simulated from their schematics, with junction areas and estimated wire
@@ -243,7 +243,8 @@ whole-circuit mismatch sample decided against u2 at -10.1 mV
 
 The second integrator is drawn: ota2 and sc2 with its DAC units and both trim banks. Each cell
 is a short Magic Tcl script under layout/ that places the kit's devices through
-magic::gencell and wires them by hand. `make layout` builds build/layout/ota2.gds and
+magic::gencell and wires them by hand, with the rectangles, vias and tap lines that both
+scripts use in layout/drawing.tcl. `make layout` builds build/layout/ota2.gds and
 build/layout/sc2.gds from the scripts, and `make layout-png` draws the pictures below with
 KLayout (scripts/layout_png.py). No GDS or extraction is committed.
 
@@ -371,12 +372,15 @@ Each patch is applied by signoff to a copy of the project, never to the product.
 `bash .ci/run` installs what it can (Magic, netgen and KLayout from Debian, the Python
 packages of requirements.txt), builds the SAC logic and both layouts from source, runs pytest,
 prints signoff/pending and runs `signoff run` on signoff/nuthatch.toml and signoff/integ2.toml.
-The CI run that made the Results table (clean clone of commit 08ae695, 2026-12-24, 8 cores,
-`/usr/bin/time -v bash .ci/run`) took 28 minutes 56 seconds and 212 minutes of CPU (12733 s of
-user and system time). The spec check of nuthatch took 1496 s of it and its planted faults
-184 s, and integ2 about a minute. The wall time is inside the 30 minutes aimed at. The CPU
-total is over the 180 minutes aimed at and is listed in signoff/pending. It was measured with
-every core running a deck, where a whole-circuit cycle costs about 3.5 s of CPU against 2.9 s
-with few decks beside it, so a 2-core machine would spend less, but that has not been
-measured.
+CI was run twice on a clean clone on 2026-12-24, on 8 cores with `/usr/bin/time -v bash .ci/run`,
+and both runs ended green with the same figures. On commit 08ae695 it took 28 minutes 56
+seconds and 212 minutes of CPU (12733 s of user and system time), of which the spec check of
+nuthatch took 1496 s and its planted faults 184 s. On commit 595ec2c, which only moved the
+layout scripts' shared procedures into one file (the drawn geometry is identical), it took 36
+minutes 2 seconds and 264 minutes of CPU (spec 1855 s, faults 226 s), so the same work ran about
+a quarter slower on the second day's machine load. The wall time is thus at or over the 30
+minutes aimed at, and the CPU total over the 180 minutes aimed at. Both are listed in
+signoff/pending. The CPU was measured with every core running a deck, where a whole-circuit
+cycle costs about 3.5 s of CPU against 2.9 s with few decks beside it, so a 2-core machine would
+spend less, but that has not been measured.
 
