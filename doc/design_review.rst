@@ -81,8 +81,8 @@ the part is on signoff/pending.
      - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
        recorded, and the cycle rate is measured on dcmean first.
      - transfer_error row at tt. A whole-circuit cycle costs about 2.9 s of CPU at tt with the
-       second integrator extracted, and the CI run of 2026-12-24 took 29 minutes and 212 minutes
-       of CPU on 8 cores, both in the README; the CPU total is listed in signoff/pending. A
+       second integrator extracted. Two CI runs of 2026-12-24 on 8 cores took 29 and 36 minutes
+       and 212 and 264 minutes of CPU, both in the README and listed in signoff/pending. A
        2048-cycle `make tone` finished in 1.7 hours (runs/tone-tt-2026-12-24-2048.txt).
    * - R9
      - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch
