@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # drawn cells, one script each under layout/
 LAYOUTS := ota2 sc2
 
-.PHONY: all test pytest signoff run tone crossings layout layout-png clean
+.PHONY: all test pytest signoff run tone crossings layout layout-png flow model-curves power-blocks clean
 
 all: build/sac_ctrl.so layout
 
@@ -38,6 +38,17 @@ tone: build/sac_ctrl.so
 	$(PYTHON) -m nuthatch.plot spectrum build/signoff/nuthatch.sim.tone/spec/tone/tt/samples.txt \
 		runs/tone-tt-$(DATE)-2048.png "nuthatch-sdm schematic, tt, -3 dBFS 1220.7 Hz, 2048 cycles" 1.8 2048
 
+# the datasheet's model curves at tt, from a model bench run's block figures; recorded under runs/
+model-curves:
+	$(SIM) model --corner tt --samples 0
+	$(PYTHON) -m nuthatch.curves build/signoff/nuthatch.sim.model/spec/model/tt/params.txt \
+		runs/model-curves-tt-$(DATE).txt doc "tt, block runs of $(DATE)"
+
+# supply power of each block at tt on the power bench's tone; recorded under runs/
+power-blocks: build/sac_ctrl.so
+	mkdir -p runs
+	( $(SIM) powerblocks --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/power-blocks-tt-$(DATE).txt
+
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic exits normally after a script error, so the GDS itself is the proof of a good run.
@@ -65,6 +76,10 @@ crossings: build/sac_ctrl.so
 		signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2; \
 		echo "exit status $$?"; \
 	done ) 2>&1 | tee runs/crossings-$(DATE).txt
+
+# SAC logic through the stock OpenROAD flow, with its slack and routing figures
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
 
 clean:
 	rm -rf build

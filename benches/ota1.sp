@@ -116,6 +116,7 @@ option reltol=1e-5 abstol=1e-15 vntol=1e-9
 setplot const
 let high = supply
 let pm_all = vector(4)
+let crossover_all = vector(4)
 let index = 0
 while index < 4
   let phase1 = 0
@@ -161,6 +162,7 @@ while index < 4
   if length(crossover) gt 0
     meas ac phase_at find loop_phase at=crossover
     let pm_all[index] = 180 + phase_at
+    let crossover_all[index] = crossover
   else
     let pm_all[index] = -999
   end
@@ -186,6 +188,8 @@ if pm_all[0] gt -999 & pm_all[1] gt -999 & pm_all[2] gt -999 & pm_all[3] gt -999
   echo "pm2_deg = $&pm2_deg"
   echo "pmr_deg = $&pmr_deg"
   echo "pm_deg = $&pm_deg"
+  let crossover2_mhz = crossover_all[1]*1e-6
+  echo "crossover2_mhz = $&crossover2_mhz"
 end
 
 * DC gain over the swing, phase 1
@@ -204,7 +208,9 @@ alter vreset dc = 0
 set gain_low = 999
 set margin_low = 999
 set visited = 0
-foreach swing -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.41
+set swings = ( -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.41 )
+set swing_count = 11
+foreach swing $swings
   let s = $swing
   let minus_s = -s
   alter vinjp dc = $&minus_s
@@ -217,6 +223,7 @@ foreach swing -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.
   set voltage_plot = $curplot
   let tv = -(v(sump) - v(sumn))/(v(inp) - v(inn))
   let margin = @m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_current = @m.xota1.xmtail.msky130_fd_pr__nfet_01v8[id]
   alter @vinjp[acmag] = 0
   alter @vinjn[acmag] = 0
   alter @iinjp[acmag] = 1
@@ -237,13 +244,16 @@ foreach swing -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.
   end
   if $swing eq 0.001
     set gain_mid = "$&gain"
+    let tail_ua = 1e6*{$voltage_plot}.tail_current
+    set tail_mid = "$&tail_ua"
   end
   let visited = $visited + 1
   set visited = "$&visited"
   destroy $voltage_plot $current_plot
 end
 * print only when the whole swing was visited
-if $visited eq 11
+if $visited eq $swing_count
+  echo "tail_ua = $tail_mid"
   echo "gain_db = $gain_mid"
   echo "gain_min_db = $gain_low"
   let tail_margin_mv = 1000*$margin_low

@@ -162,6 +162,30 @@ while $index le 4
   set index = $&next
 end
 
+* The gain copy's CMFB level by its own bisection, because under mismatch it differs from
+* the loop copy's by enough to push the copy's outputs out of saturation.
+alter voffsetp dc = 0
+alter voffsetn dc = 0
+set low = 0.2
+set high = 1.2
+set step = 0
+while $step lt 24
+  let middle = ($low + $high)/2
+  alter vgaincmc dc = middle
+  op
+  let excess = (v(gain_outp) + v(gain_outn))/2 - v(xgain.cmc) - v(vcm) + v(xgain.vbn)
+  if excess gt 0
+    set low = $&middle
+  else
+    set high = $&middle
+  end
+  destroy
+  let next = $step + 1
+  set step = $&next
+end
+let middle = ($low + $high)/2
+alter vgaincmc dc = middle
+
 * DC gain over +-0.3 V single-ended, from secants 0.1 V differential apart
 set gainmin = 1e9
 set point = 0

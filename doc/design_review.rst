@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with behavioural
 loop calculations and no transistor simulation. A second reading of the plan added three cases
 (C1 to C3), the review of the first cut's runs six more (F1 to F6), and drawing the second
-integrator one (L1). Each row below gives the failing case, its severity, the fix or the reason for none,
-and what covers it now. "Not built yet" means that the part which carries the fix comes later, and
-the part is on signoff/pending.
+integrator one (L1) and building the model one more (M1). Each row below gives the failing case,
+its severity, the fix or the reason for none,
+and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,24 @@ the part is on signoff/pending.
      - serious
      - OTA1 at least 75 dB over ±0.41 V single-ended at every corner, 80 dB aimed.
      - ota1 bench prints gain_min_db over the swing, row ota1_gain_swing at every corner. The model
-       rows that take this gain are not built yet.
+       bench takes OTA1's gain curve from its own ota1 block run, and rows model_sndr and
+       model_sac_off hold the result. The planted fault sc1_sampling_cap_typo shows how sharply
+       the SAC-off row answers a debt that unit 3 does not cancel.
    * - R2
      - One record's SNDR scatters by 0.4 to 0.7 dB once noise is present, so a correct design missed
        the 1 dB SAC-off row on 7 of 40 seeds.
      - serious
      - sndr_db and sac_off_delta_db are means over 8 fixed seeds, the same seeds on and off.
-     - Not built yet (model).
+     - Model bench (nuthatch/modelbench.py), rows model_sndr, model_sndr_mismatch and model_sac_off.
+       The pytest that two sets of 8 seeds agree within 0.2 dB is a listed miss: on the ideal loop
+       with 27 uV of input noise they read 69.95 and 69.60 dB (tests/test_model.py).
    * - R3
      - One 0.25 % trim step moves HD2 by the equivalent of -97 dBc, below the floor of a 65536-sample
        record, so searches ended 2 to 4 steps from the sweep's best.
      - serious
      - Trim search and sweep on 2^20-sample records.
-     - Not built yet (trim).
+     - Trim bench (nuthatch/trimbench.py), rows trim_code_error and trim_hd2 at every corner; the
+       search's own tests in tests/test_trim.py.
    * - R4
      - A CMFB step applied through the next stage's off switches or a small load moves the output
        common mode by 7 to 14 mV, not 100 mV, so the settling error reads near zero whatever the CMFB
@@ -89,14 +94,15 @@ the part is on signoff/pending.
        row.
      - minor
      - None. It is expected to print unmet, and stretch rows gate nothing.
-     - Not built yet (model prints step_cut_pct).
+     - Model bench prints step_cut_pct (48.1 % at every corner), stretch row sac_step_cut, listed
+       in signoff/pending. The agree bench prints the same cut from the transistors.
    * - R10
      - The first integrator peaks at 0.94 of full scale at -3 dBFS and at ±0.40 V single-ended at 0.85
        of full scale.
      - minor
      - Budgets corrected, still inside ±0.45 V.
-     - ota1 gain over ±0.41 V; the run and tone benches print u1_peak_fs. The model's peak is not
-       built yet.
+     - ota1 gain over ±0.41 V; the run and tone benches print u1_peak_fs, and the model bench
+       prints peak_u1_fs (0.95 of full scale at -3 dBFS).
    * - R11
      - The kit's sf section holds fast NMOS and slow PMOS.
      - minor
@@ -122,14 +128,17 @@ the part is on signoff/pending.
      - The trim drive ignores sgn3 (stated in sc2 and the README). The trimcharge bench measures unit
        3's even charge, half the sum at both signs of e, at all 32 codes.
      - Rows trim_step_min and trim_step_max (0.19 % to 0.31 %) on transistors at every corner. The
-       model's trim rows are not built yet.
+       model takes unit 3's charge at both signs of e from its unitcharge block run, and the trim
+       bench's rows hold the search.
    * - C3
      - At ss_cold, OTA1 with 80 dB at balance but 50 dB at ±0.37 V gives an input-referred error of
        0.003 of full scale at the -3 dBFS peak, far above the -74 dBc budget, while a model with one
        gain passes.
      - serious
      - OTA1's DC gain is measured over ±0.41 V at every corner, and the model is to take that curve.
-     - Row ota1_gain_swing at every corner. The model's gain curve is not built yet.
+     - Row ota1_gain_swing at every corner. The model takes OTA1's gain at 13 points over ±0.6 V
+       single-ended from its ota1 block run, and its charge balance integrates 1/A over the output
+       (model/nuthatch_model.sv).
    * - F1
      - The bit disagreed with the sign of u2 beyond 10 mV in 2 to 10 % of the cycles of every
        whole-circuit run of the first cut, and no row saw it.
@@ -162,7 +171,7 @@ the part is on signoff/pending.
      - The stretch rows model_dr, sac_step_cut and trim_hd2_untrimmed were not listed.
      - minor
      - Listed under keys with no colon until their benches exist.
-     - signoff/pending.
+     - The model bench prints dr_db and step_cut_pct and the trim bench hd2_untrimmed_dbc.
    * - F5
      - CI took 37 minutes on 8 cores and the transfer bench started last.
      - serious
@@ -183,3 +192,10 @@ the part is on signoff/pending.
        corner.
      - Rows trim_*, cmfb2_cm_offset, cmfb2_jump and integ2_pm on the extracted cells; the planted
        faults ota2_cmfb_crossed_complements, ota2_cap_via_missing and sc2_bridge_reset_lvt.
+   * - M1
+     - The ota2 testbench measured OTA2's gain on a second instance whose CMFB level was the first
+       instance's. Under mismatch the two differ, and four of eight samples read 20 to 33 dB, which
+       the model would have taken.
+     - serious
+     - The gain copy gets its own CMFB bisection (doc/notes/ota2-gain-copy-mismatch.md).
+     - Row model_sndr_mismatch, whose block runs read 63.4 to 69.3 dB over the 8 samples.

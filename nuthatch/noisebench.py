@@ -6,7 +6,6 @@ measures their capacitance at the corner with the kit's MIM model, runs benches/
 for OTA1's .noise, and prints each term and inband_uvrms. Any simulation or table that fails ends it with an error.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -14,19 +13,14 @@ from pathlib import Path
 import numpy as np
 
 from . import noise
+from .bench import environment
+from .bench import main as bench_main
 from .waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA_DECK = ROOT / "benches" / "noise_ota1.sp"
 SC2 = ROOT / "circuits" / "sc2.spice"
 VCM = 0.9
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WaveError(f"{name} is not set; run this under signoff")
-    return value
 
 
 def ngspice(deck_text, folder, name):
@@ -71,44 +65,45 @@ def ota_spectrum(header, netlist, folder):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
+def estimate(header, netlist_path, folder, celsius):
+    """Capacitances of each side and the four noise terms (V^2 in band) at the corner."""
+    netlist = Path(netlist_path).read_text()
+
+    # sc2 is drawn, and its extracted netlist numbers the capacitors, so its sizes come from
+    # the schematic, which is what the noise row is estimated on.
+    schematic = SC2.read_text()
+    groups = {
+        "cs1": noise.mim_sizes(netlist, "sc1", "xcs"),
+        "cs2": noise.mim_sizes(schematic, "sc2", "xcs"),
+        "cdac": noise.mim_sizes(schematic, "sc2", "xcd"),
+    }
+    sizes = sorted(set(size for group in groups.values() for size in group))
+    measured = dict(zip(sizes, capacitances(sizes, header, folder)))
+    # instances of both sides are listed, so a side holds half of each group
+    side = dict((name, sum(measured[size] for size in group) / 2) for name, group in groups.items())
+
+    frequency, input_density, output_density = ota_spectrum(header, netlist_path, folder)
+    terms = {
+        "ktc1": noise.ktc_first(celsius, side["cs1"]),
+        "ktc2": noise.ktc_second(celsius, side["cs2"], side["cdac"]),
+        "ota1_inband": noise.ota_inband(frequency, input_density),
+        "ota1_sampled": noise.ota_sampled_white(frequency, output_density),
+    }
+    return side, terms
+
+
 def main():
-    try:
-        header = environment("SIGNOFF_HEADER")
-        netlist_path = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
+    def body():
         celsius = float(environment("SIGNOFF_TEMP"))
-        netlist = Path(netlist_path).read_text()
-
-        # sc2 is drawn, and its extracted netlist numbers the capacitors, so its sizes come from
-        # the schematic, which is what the noise row is estimated on.
-        schematic = SC2.read_text()
-        groups = {
-            "cs1": noise.mim_sizes(netlist, "sc1", "xcs"),
-            "cs2": noise.mim_sizes(schematic, "sc2", "xcs"),
-            "cdac": noise.mim_sizes(schematic, "sc2", "xcd"),
-        }
-        sizes = sorted(set(size for group in groups.values() for size in group))
-        measured = dict(zip(sizes, capacitances(sizes, header, folder)))
-        # instances of both sides are listed, so a side holds half of each group
-        side = dict((name, sum(measured[size] for size in group) / 2) for name, group in groups.items())
-
-        frequency, input_density, output_density = ota_spectrum(header, netlist_path, folder)
-        terms = {
-            "ktc1": noise.ktc_first(celsius, side["cs1"]),
-            "ktc2": noise.ktc_second(celsius, side["cs2"], side["cdac"]),
-            "ota1_inband": noise.ota_inband(frequency, input_density),
-            "ota1_sampled": noise.ota_sampled_white(frequency, output_density),
-        }
+        side, terms = estimate(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                               Path(environment("SIGNOFF_DIR")), celsius)
         print(f"cs1_pf = {side['cs1'] * 1e12:.4f}")
         print(f"cs2_pf = {side['cs2'] * 1e12:.4f}")
         print(f"cdac2_pf = {side['cdac'] * 1e12:.4f}")
         for name, power in terms.items():
             print(f"{name}_uvrms = {noise.uvrms(power):.3f}")
         print(f"inband_uvrms = {noise.total_uvrms(*terms.values()):.3f}")
-    except (WaveError, OSError, ValueError, subprocess.SubprocessError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main(body)
 
 
 if __name__ == "__main__":

@@ -5,13 +5,13 @@ written from benches/transfer_level.sp with the corner's header and the cells' n
 four levels take the wall time of one. The figures are those of the transfer row.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import bitstream, post
+from .bench import environment, inline, run_decks
+from .bench import main as bench_main
 from .waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,20 +20,6 @@ LEVELS = (-0.85, -0.25, 0.25, 0.85)
 VCM = 0.9
 HALF_SCALE = 0.4
 MINUTES = 60
-
-
-def inline(path, root):
-    """A bench file with its $ROOT includes written out and its cell includes left to the netlist."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        found = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-        if found:
-            lines.extend(inline(root / found.group(1), root))
-        elif re.match(r"\s*\.include\s", line, re.IGNORECASE):
-            continue
-        else:
-            lines.append(line.replace("$ROOT", str(root)))
-    return lines
 
 
 def level_deck(level, header, netlist, root=ROOT, template=TEMPLATE):
@@ -52,28 +38,9 @@ def level_deck(level, header, netlist, root=ROOT, template=TEMPLATE):
 
 def run_levels(header, netlist, folder, levels=LEVELS):
     """Run every level's deck at once and return each level's folder."""
-    folders, runs = [], []
-    for index, level in enumerate(levels):
-        place = Path(folder) / f"level{index}"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(level_deck(level, header, netlist))
-        log = open(place / "run.log", "w")
-        runs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log))
-        folders.append(place)
-    failed = []
-    for (process, log), place in zip(runs, folders):
-        try:
-            code = process.wait(timeout=MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = "a time-out"
-        log.close()
-        text = (place / "run.log").read_text()
-        if code != 0 or "\nError" in text or "error:" in text.lower():
-            failed.append(f"{place.name} ({code})")
-    if failed:
-        raise WaveError(f"ngspice failed on {', '.join(failed)}; see run.log in each")
-    return folders
+    decks = {f"level{index}": level_deck(level, header, netlist) for index, level in enumerate(levels)}
+    run_decks(decks, folder, MINUTES)
+    return [Path(folder) / name for name in decks]
 
 
 def figures(folders, args, vdd, levels=LEVELS):
@@ -96,25 +63,13 @@ def figures(folders, args, vdd, levels=LEVELS):
     print(f"wrong_decisions = {len(wrong)}")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WaveError(f"{name} is not set; run this under signoff")
-    return value
-
-
 def main():
-    try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+    def body():
         folder = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
-        folders = run_levels(header, netlist, folder)
+        folders = run_levels(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
         figures(folders, post.parse(["dcmean"]), vdd)
-    except (WaveError, OSError, ValueError, subprocess.SubprocessError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main(body)
 
 
 if __name__ == "__main__":

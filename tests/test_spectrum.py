@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import idealloop
 from nuthatch import spectrum
 from nuthatch.waves import WaveError
 
@@ -55,3 +58,120 @@ def test_short_or_broken_record_fails():
     broken[5] = np.nan
     with pytest.raises(WaveError):
         spectrum.analyse(broken, RATE, TONE)
+
+
+# HD2 at the tester's two record lengths
+
+CASES = Path(__file__).parent / "cases"
+LEVEL = 10 ** (-3 / 20)
+LENGTHS = [(65536, 131), (1 << 20, 2097)]
+
+
+def record(count, tone_bin, second_dbc, scale=1.0):
+    phase = 2 * np.pi * tone_bin * np.arange(count) / count
+    return LEVEL * np.sin(phase) + scale * LEVEL * 10 ** (second_dbc / 20) * np.sin(2 * phase + 0.3)
+
+
+@pytest.mark.parametrize("count, tone_bin", LENGTHS)
+def test_hd2_of_a_minus_3_dbfs_tone(count, tone_bin):
+    found = spectrum.harmonic_dbc(record(count, tone_bin, -80.0), RATE, tone_bin, count=count)
+    assert found == pytest.approx(-80.0, abs=0.5)
+
+
+@pytest.mark.parametrize("count, tone_bin", LENGTHS)
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_doubled_harmonic_reads_6_db_higher(count, tone_bin, first, second):
+    levels = [spectrum.harmonic_dbc(record(count, tone_bin, -80.0, scale), RATE, tone_bin) for scale in (first, second)]
+    assert levels[1] - levels[0] == pytest.approx(20 * np.log10(second / first), abs=0.2)
+
+
+def test_third_harmonic_by_order():
+    phase = 2 * np.pi * TONE * np.arange(COUNT) / COUNT
+    samples = LEVEL * (np.sin(phase) + 1e-3 * np.sin(3 * phase))
+    assert spectrum.harmonic_dbc(samples, RATE, TONE, order=3) == pytest.approx(-60.0, abs=0.1)
+    assert spectrum.harmonic_dbc(samples, RATE, TONE) < -200
+    with pytest.raises(WaveError):
+        spectrum.harmonic_dbc(samples, RATE, TONE, order=1)
+
+
+def test_bitstream_of_the_ideal_loop_reads_its_input_hd2(tmp_path):
+    count = 65536
+    phase = 2 * np.pi * TONE * np.arange(count + 64) / count
+    levels = []
+    for scale in (1.0, 2.0):
+        inputs = LEVEL * (np.sin(phase) + scale * 10 ** (-70 / 20) * np.sin(2 * phase + 0.3))
+        _, _, bits = idealloop.run(inputs)
+        path = tmp_path / f"bits{scale:g}.txt"
+        path.write_text("".join("1" if bit > 0 else "0" for bit in bits[64:]) + "\n")
+        levels.append(spectrum.harmonic_dbc(spectrum.read_bits(path, count), RATE, TONE, count=count))
+    assert levels[0] == pytest.approx(-70.0, abs=0.5)
+    assert levels[1] == pytest.approx(-63.98, abs=0.5)
+
+
+# Tones off their bin and records of the wrong length
+
+def test_tone_between_two_bins_fails():
+    phase = 2 * np.pi * (TONE + 0.5) * np.arange(COUNT) / COUNT
+    for told in (TONE, TONE + 1):
+        with pytest.raises(WaveError, match="tone bin"):
+            spectrum.harmonic_dbc(LEVEL * np.sin(phase), RATE, told)
+    phase = 2 * np.pi * (TONE + 0.2) * np.arange(COUNT) / COUNT
+    with pytest.raises(WaveError, match="not coherent"):
+        spectrum.harmonic_dbc(LEVEL * np.sin(phase), RATE, TONE)
+
+
+@pytest.mark.parametrize("count, tone_bin", LENGTHS)
+def test_tone_told_a_neighbouring_bin_fails(count, tone_bin):
+    samples = record(count, tone_bin, -80.0)
+    for told in (tone_bin - 1, tone_bin + 1, tone_bin + 3):
+        with pytest.raises(WaveError, match="tone bin"):
+            spectrum.harmonic_dbc(samples, RATE, told)
+    with pytest.raises(WaveError, match="tone bin"):
+        spectrum.analyse(samples, RATE, tone_bin - 1)
+
+
+def test_record_of_the_wrong_length_fails():
+    short = record(COUNT, TONE, -80.0)
+    with pytest.raises(WaveError, match="expected 1048576"):
+        spectrum.harmonic_dbc(short, RATE, TONE, count=1 << 20)
+    with pytest.raises(WaveError, match="expected 65536"):
+        spectrum.harmonic_dbc(record(1 << 20, 2097, -80.0), RATE, 2097, count=COUNT)
+    with pytest.raises(WaveError, match="power of two"):
+        spectrum.harmonic_dbc(short[:-1], RATE, TONE)
+    with pytest.raises(WaveError, match="power of two"):
+        spectrum.analyse(short[:-1], RATE, TONE, count=COUNT - 1)
+
+
+# Bit records
+
+PATTERN = [1, 1, 1, -1, -1, 1, -1, -1, -1, -1, 1, -1, 1, 1, -1, 1]
+
+
+def test_bit_record_reads_back_exactly(tmp_path):
+    assert spectrum.read_bits(CASES / "pattern_bits.txt", 16).tolist() == PATTERN
+    bare = tmp_path / "bare.txt"
+    bare.write_text("0001")
+    assert spectrum.read_bits(bare, 4).tolist() == [-1, -1, -1, 1]
+
+
+def test_garbled_bit_record_fails():
+    with pytest.raises(WaveError, match="b'O' at offset 7"):
+        spectrum.read_bits(CASES / "garbled_bits.txt", 16)
+
+
+@pytest.mark.parametrize("text", ["", "\n", "0101\n\n", "0101\r\n", "0 101", "\n0101", "0101 "])
+def test_malformed_bit_record_fails(tmp_path, text):
+    path = tmp_path / "bits.txt"
+    path.write_bytes(text.encode())
+    with pytest.raises(WaveError):
+        spectrum.read_bits(path, len(text.strip()) or 1)
+
+
+def test_bit_record_of_the_wrong_length_or_missing_fails(tmp_path):
+    for count in (15, 17):
+        with pytest.raises(WaveError, match=f"16 bits, expected {count}"):
+            spectrum.read_bits(CASES / "pattern_bits.txt", count)
+    with pytest.raises(WaveError, match="no such"):
+        spectrum.read_bits(tmp_path / "missing.txt", 16)
+    with pytest.raises(WaveError):
+        spectrum.read_bits(CASES / "pattern_bits.txt", 0)

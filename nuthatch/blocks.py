@@ -1,0 +1,223 @@
+"""Block runs at signoff's corner and sample, turned into the loop model's figures.
+
+Each run is a deck of benches/ with the corner's header and the cells' netlist, run side by
+side in its own folder. Figures are in units of full scale (0.8 V differential) unless named
+otherwise. Any run that fails or prints less than it should ends the bench with an error.
+"""
+
+import math
+import re
+from pathlib import Path
+
+from . import noise, noisebench
+from .bench import inline, run_decks
+from .waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+FULL_SCALE = 0.8
+MINUTES = 30
+
+# OTA1's gain well past its working swing, so that the model sees where it clips
+GAIN_SWINGS = [round(-0.6 + 0.1 * index, 3) for index in range(13)]
+GAIN_SWINGS[6] = 0.001
+# below this gain the output no longer follows, and the model clips u1 there
+CLIP_DB = 30.0
+# phase 2 from the delayed phase 1 fall to the phase 2 fall
+SETTLE_TIME = 0.95e-6
+# trim levels of the unit charge runs, in steps
+UNIT_LEVELS = (-15.5, -0.5, 0.5, 15.5)
+U1_OFFSET_RUN = 5
+
+
+def deck(template, header, netlist, replace=(), until=None):
+    """Deck text from a bench file with the corner's header and the cells' netlist.
+
+    replace holds (old, new) pairs that must each occur exactly once. until cuts the control
+    section after the first line holding that text and closes the deck there.
+    """
+    body = inline(ROOT / template, ROOT)
+    if until is not None:
+        ends = [index for index, line in enumerate(body) if until in line]
+        if not ends:
+            raise WaveError(f"{template} holds no line with {until!r}")
+        body = body[: ends[0] + 1] + [".endc", ".end"]
+    text = "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:], ""])
+    for old, new in replace:
+        if text.count(old) != 1:
+            raise WaveError(f"{template} holds {old!r} {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
+GAIN_LINE = re.compile(r"^swing\s+(\S+)\s+V:\s+gain\s+(\S+)\s+dB", re.MULTILINE)
+
+
+def ota1_figures(log, swings=GAIN_SWINGS):
+    """OTA1's gain curve (u1 in full scale, dB), clip level, time constant and slew rate."""
+    points = [(float(swing), float(gain)) for swing, gain in GAIN_LINE.findall(log)]
+    if [swing for swing, _ in points] != [float(swing) for swing in swings]:
+        raise WaveError(f"the OTA1 run printed gains at {[swing for swing, _ in points]}, not the swing list")
+    if not all(math.isfinite(gain) for _, gain in points):
+        raise WaveError("the OTA1 run printed a gain that is not a number")
+    printed = noise.printed_values(log, ["crossover2_mhz", "tail_ua"])
+    if printed["crossover2_mhz"] <= 0 or printed["tail_ua"] <= 0:
+        raise WaveError("the OTA1 run printed no crossover or tail current")
+
+    # single-ended swing s is u1 = 2 s / 0.8
+    curve = [(2 * swing / FULL_SCALE, gain) for swing, gain in points]
+    middle = min(range(len(curve)), key=lambda index: abs(curve[index][0]))
+    clip = curve[-1][0]
+    for u1, gain in curve[middle:]:
+        if gain < CLIP_DB:
+            clip = u1
+            break
+    for u1, gain in reversed(curve[: middle + 1]):
+        if gain < CLIP_DB:
+            clip = min(clip, -u1)
+            break
+    return {
+        "curve": curve,
+        "swing1": clip,
+        "tau1": 1 / (2 * math.pi * printed["crossover2_mhz"] * 1e6),
+        "tail_a": printed["tail_ua"] * 1e-6,
+    }
+
+
+def unit_figures(log, levels=UNIT_LEVELS):
+    """Second-stage DAC weights, unit 3's imbalance at each trim level, and a2, from unitcharge."""
+    names = [f"{kind}_{run}" for run in range(U1_OFFSET_RUN + 1) for kind in ("plus", "minus", "u1")]
+    values = noise.printed_values(log, names)
+    plus = [values[f"plus_{run}"] for run in range(U1_OFFSET_RUN + 1)]
+    minus = [values[f"minus_{run}"] for run in range(U1_OFFSET_RUN + 1)]
+    reference = len(levels)
+
+    # u2 steps by -(units12 v + even12) with unit 3 idle, v = +1 then -1
+    units12 = -(plus[reference] - minus[reference]) / 2 / FULL_SCALE
+    even12 = -(plus[reference] + minus[reference]) / 2 / FULL_SCALE
+    if units12 <= 0:
+        raise WaveError(f"units 1 and 2 step u2 the wrong way ({units12:.4f} of full scale)")
+    signed, imbalance = [], {}
+    for run, level in enumerate(levels):
+        signed_charge = (plus[run] - minus[run]) / 2 - (plus[reference] - minus[reference]) / 2
+        even_charge = (plus[run] + minus[run]) / 2 - (plus[reference] + minus[reference]) / 2
+        if signed_charge >= 0:
+            raise WaveError(f"unit 3 steps u2 the wrong way at trim level {level}")
+        signed.append(-signed_charge / FULL_SCALE)
+        imbalance[level] = even_charge / signed_charge
+
+    # Cs2's transfer of the held u1 offset, both transfers of run 5 against run 4
+    u1_moved = (values[f"u1_{U1_OFFSET_RUN}"] - values[f"u1_{reference}"]) / FULL_SCALE
+    if abs(u1_moved) < 0.1:
+        raise WaveError(f"the first integrator's outputs moved by {u1_moved:.4f} of full scale, too little to read a2")
+    moved = (plus[U1_OFFSET_RUN] + minus[U1_OFFSET_RUN] - plus[reference] - minus[reference]) / 2 / FULL_SCALE
+    return {
+        "units12": units12,
+        "even12": even12,
+        "unit3": sum(signed) / len(signed),
+        "imbalance": imbalance,
+        "a2": moved / u1_moved,
+    }
+
+
+def imbalance_by_word(imbalance):
+    """Unit 3's imbalance for each trim word, linear in the level on each side of zero."""
+    from .trim import word_to_level
+    low, middle_low, middle_high, high = (imbalance[level] for level in UNIT_LEVELS)
+    table = []
+    for word in range(32):
+        level = word_to_level(word)
+        if level < 0:
+            table.append(middle_low + (low - middle_low) * (level + 0.5) / (-15.0))
+        else:
+            table.append(middle_high + (high - middle_high) * (level - 0.5) / 15.0)
+    return table
+
+
+def comparator_figures(log):
+    values = noise.printed_values(log, ["offset_mv", "hysteresis_mv"])
+    return {"offset": values["offset_mv"] * 1e-3 / FULL_SCALE, "hysteresis": values["hysteresis_mv"] * 1e-3 / FULL_SCALE}
+
+
+def ota2_figures(log):
+    return {"gain2": 10 ** (noise.printed_values(log, ["gain_db"])["gain_db"] / 20)}
+
+
+def block_decks(header, netlist):
+    swings = " ".join(f"{swing:g}" for swing in GAIN_SWINGS)
+    # Of the loop-gain runs only phase 2's is kept, for OTA1's time constant, and OTA2 needs
+    # its gain alone. The margins are the ota1 and ota2 benches' own rows.
+    return {
+        "ota1": deck("benches/ota1.sp", header, netlist, replace=[
+            ("let index = 0\nwhile index < 4", "let index = 1\nwhile index < 2"),
+            ("set swings = ( -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.41 )", f"set swings = ( {swings} )"),
+            ("set swing_count = 11", f"set swing_count = {len(GAIN_SWINGS)}"),
+        ]),
+        "ota2": deck("benches/ota2.sp", header, netlist, replace=[("while $index le 4", "while $index le 0")],
+                     until='echo "gain_min_db'),
+        # eight bisection steps resolve 0.16 mV, enough for the model
+        "comparator": deck("benches/comparator.sp", header, netlist, until='echo "offset_abs_mv',
+                           replace=[("while $step < 11", "while $step < 8")]),
+        "unitcharge": deck("benches/unitcharge.sp", header, netlist),
+    }
+
+
+def model_figures(header, netlist, folder, celsius):
+    """Every figure of the loop model at this corner and sample, from its own block runs."""
+    folder = Path(folder)
+    logs = run_decks(block_decks(header, netlist), folder, MINUTES)
+    ota1 = ota1_figures(logs["ota1"])
+    units = unit_figures(logs["unitcharge"])
+
+    # Ci1 and Cs1, and the Miller capacitor for the slew rate, measured at the corner
+    text = Path(netlist).read_text()
+    sampling = noise.mim_sizes(text, "sc1", "xcs")
+    integrating = noise.mim_sizes(text, "sc1", "xci")
+    miller = noise.mim_sizes(text, "ota1", "xcc")
+    sizes = sorted(set(sampling + integrating + miller))
+    measured = dict(zip(sizes, noisebench.capacitances(sizes, header, folder)))
+    total = lambda group: sum(measured[size] for size in group)
+    a1 = total(sampling) / total(integrating)
+    # slewing steers the whole tail into one Miller capacitor, so u1 moves at I / Cc
+    slew1 = ota1["tail_a"] / (total(miller) / len(miller)) / FULL_SCALE
+
+    side, terms = noisebench.estimate(header, netlist, folder, celsius)
+    inband = math.sqrt(sum(terms.values()))
+    figures = {
+        "a1": a1,
+        "a2": units["a2"],
+        "load2": units["a2"] + units["units12"] + units["unit3"],
+        "units12": units["units12"],
+        "even12": units["even12"],
+        "unit3": units["unit3"],
+        "gain2": ota2_figures(logs["ota2"])["gain2"],
+        "tau1": ota1["tau1"],
+        "slew1": slew1,
+        "settle_time": SETTLE_TIME,
+        "swing1": ota1["swing1"],
+        **comparator_figures(logs["comparator"]),
+        # the in-band sum as white noise at the input, over the whole Nyquist band
+        "noise_rms": inband / FULL_SCALE / math.sqrt(noise.band_share()),
+    }
+    return {
+        "figures": figures,
+        "curve": ota1["curve"],
+        "imbalance": imbalance_by_word(units["imbalance"]),
+        "inband_uvrms": inband * 1e6,
+        "imbalance_levels": units["imbalance"],
+    }
+
+
+def write_params(path, block, extra_imbalance=0.0):
+    """The model's parameter file, one 'name value' pair a line."""
+    lines = [f"{name} {value:.12e}" for name, value in block["figures"].items()]
+    for u1, gain in block["curve"]:
+        lines.append(f"gain1_u1 {u1:.12e}")
+        lines.append(f"gain1_db {gain:.12e}")
+    for word, value in enumerate(block["imbalance"]):
+        lines.append(f"imbalance_{word} {value + extra_imbalance:.12e}")
+    for line in lines:
+        value = float(line.split()[1])
+        if not math.isfinite(value):
+            raise WaveError(f"model figure {line.split()[0]} is not a number")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -1,0 +1,118 @@
+"""The loop model built with Verilator and run on tones, with SNDR and HD2 of its bit records."""
+
+import math
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum, trim
+from .waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["model/model_main.sv", "model/nuthatch_model.sv", "rtl/sac_ctrl.sv"]
+RATE = 500e3
+
+# records of the model's figures and of the trim search
+SHORT = {"cycles": 65536, "bin": 131, "length": 65536, "settle": 4096}
+LONG = {"cycles": 1 << 20, "bin": 2097, "length": 1 << 20, "settle": 4096}
+MINUS_3_DBFS = 10 ** (-3 / 20)
+SEEDS = range(1, 9)
+WORKERS = 4
+SUMMARY = ("cycles", "rms_step1", "peak_step1", "peak_u1")
+
+
+def build(folder):
+    """Compile the model into folder and return the binary."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "-O3", "--top-module", "model_main", "-Mdir", "obj_dir", "-o", "nuthatch_model",
+               *[str(ROOT / source) for source in SOURCES]]
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "build.log").write_text(run.stdout + run.stderr)
+    binary = folder / "obj_dir" / "nuthatch_model"
+    if run.returncode != 0 or not binary.is_file():
+        raise WaveError(f"Verilator could not build the model; see {folder / 'build.log'}")
+    return binary
+
+
+def summary(text):
+    """The figures that a model run prints at its end."""
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in SUMMARY:
+            values[name] = float(value)
+    missing = [name for name in SUMMARY if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise WaveError(f"the model printed no {', '.join(missing)}")
+    return values
+
+
+def run(binary, params, folder, name, record=SHORT, amplitude=MINUS_3_DBFS, seed=0, sac=True, word=16, extra=()):
+    """One model run; returns its summary and its bits (+1/-1)."""
+    # the run starts in folder, so every path it is given must be absolute
+    folder = Path(folder).resolve()
+    bits = folder / f"{name}.bits"
+    arguments = [str(Path(binary).resolve()), f"+params={Path(params).resolve()}", f"+bits={bits}", f"+cycles={record['cycles']}",
+                 f"+settle={record['settle']}", f"+bin={record['bin']}", f"+length={record['length']}",
+                 f"+amplitude={amplitude:.12e}", f"+seed={seed}", f"+sac={int(sac)}", f"+trim={word}", *extra]
+    finished = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(finished.stdout + finished.stderr)
+    if finished.returncode != 0:
+        raise WaveError(f"the model run {name} failed; see {name}.log")
+    figures = summary(finished.stdout)
+    samples = spectrum.read_bits(bits, record["cycles"])
+    bits.unlink()
+    return figures, samples
+
+
+def sndr(samples, record=SHORT):
+    return spectrum.analyse(samples, RATE, record["bin"], count=record["length"])["sndr_db"]
+
+
+def hd2(samples, record=LONG):
+    return spectrum.harmonic_dbc(samples, RATE, record["bin"], order=2, count=record["length"])
+
+
+def parallel(jobs):
+    """Run (function, arguments) pairs on a few threads, each starting its own model process."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def tester(binary, params, folder, seed=1, prefix="search"):
+    """The tester's trim procedure on long records: the word it holds and its readings."""
+    def measure(word):
+        _, samples = run(binary, params, folder, f"{prefix}_{word}", LONG, seed=seed, word=word)
+        return hd2(samples)
+    return trim.search(measure)
+
+
+def exhaustive(binary, params, folder, seed=1, prefix="search", known=()):
+    """HD2 of every trim word on the same long records as the search, whose readings it reuses.
+
+    The model is deterministic for a seed, so a word that the search measured reads the same.
+    """
+    table = dict(known)
+
+    def measure_word(word):
+        _, samples = run(binary, params, folder, f"{prefix}_{word}", LONG, seed=seed, word=word)
+        return hd2(samples)
+    missing = [word for word in range(32) if word not in table]
+    table.update(zip(missing, parallel([(measure_word, (word,)) for word in missing])))
+    best, _ = trim.sweep(lambda word: table[word])
+    return best, table
+
+
+def seed_means(binary, params, folder, word, amplitude=MINUS_3_DBFS, sac=True, prefix="seed"):
+    """SNDR and first-integrator figures of seeds 1 to 8, and their mean SNDR."""
+    def one(seed):
+        figures, samples = run(binary, params, folder, f"{prefix}_{seed}", SHORT, amplitude=amplitude,
+                               seed=seed, sac=sac, word=word)
+        return sndr(samples), figures
+    results = parallel([(one, (seed,)) for seed in SEEDS])
+    values = np.array([value for value, _ in results])
+    return float(values.mean()), values, [figures for _, figures in results]

@@ -1,0 +1,129 @@
+import math
+
+import pytest
+
+from nuthatch import blocks
+from nuthatch.waves import WaveError
+
+FULL_SCALE = 0.8
+
+
+def ota1_log(gains, crossover_mhz=3.2, tail_ua=12.0, swings=blocks.GAIN_SWINGS):
+    lines = [f"swing {swing:g} V: gain {gain} dB, tail margin 0.16 V" for swing, gain in zip(swings, gains)]
+    lines += [f"crossover2_mhz = {crossover_mhz}", f"tail_ua = {tail_ua}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ota1_curve_and_time_constant():
+    gains = [80.0] * len(blocks.GAIN_SWINGS)
+    found = blocks.ota1_figures(ota1_log(gains))
+    assert found["curve"][0] == (pytest.approx(-1.5), 80.0)
+    assert found["curve"][-1] == (pytest.approx(1.5), 80.0)
+    assert found["tau1"] == pytest.approx(1 / (2 * math.pi * 3.2e6))
+    assert found["tail_a"] == pytest.approx(12e-6)
+    # nothing below the clip level, so the model clips at the curve's end
+    assert found["swing1"] == pytest.approx(1.5)
+
+
+def test_ota1_clips_at_the_nearer_collapse_in_both_orders():
+    # gain below 30 dB from +0.5 V single-ended (u1 = 1.25) on one side only
+    high = [80.0] * 11 + [20.0, 10.0]
+    assert blocks.ota1_figures(ota1_log(high))["swing1"] == pytest.approx(1.25)
+    low = list(reversed(high))
+    assert blocks.ota1_figures(ota1_log(low))["swing1"] == pytest.approx(1.25)
+    both = [10.0, 20.0, 25.0] + [80.0] * 8 + [20.0, 10.0]
+    assert blocks.ota1_figures(ota1_log(both))["swing1"] == pytest.approx(1.0)
+
+
+def test_ota1_missing_or_garbled_figures_fail():
+    gains = [80.0] * len(blocks.GAIN_SWINGS)
+    with pytest.raises(WaveError):
+        blocks.ota1_figures(ota1_log(gains[:-1], swings=blocks.GAIN_SWINGS[:-1]))
+    with pytest.raises(WaveError):
+        blocks.ota1_figures(ota1_log(gains).replace("crossover2_mhz = 3.2\n", ""))
+    with pytest.raises(WaveError):
+        blocks.ota1_figures(ota1_log(gains, crossover_mhz=0))
+    with pytest.raises(WaveError):
+        blocks.ota1_figures(ota1_log([80.0] * 12 + ["nan"]))
+
+
+def unit_log(units12=0.125, even12=0.001, unit3=0.0625, imbalance=(-0.04, -0.001, 0.002, 0.042), a2=0.25, drop=None):
+    """plus_/minus_ lines of unitcharge for known weights, in volts of u2."""
+    runs = []
+    for value in imbalance:
+        # u2 steps by -(units12 v + even12) - unit3 (e + |e| imbalance), v = e = +1 then -1
+        plus = -(units12 + even12) - unit3 * (1 + value)
+        minus = (units12 - even12) - unit3 * (-1 + value)
+        runs.append((plus, minus, 0.0))
+    runs.append((-(units12 + even12), units12 - even12, 0.0))
+    moved = 0.25
+    runs.append((-(units12 + even12) + a2 * moved, units12 - even12 + a2 * moved, moved))
+    lines = []
+    for run, (plus, minus, u1) in enumerate(runs):
+        lines += [f"plus_{run} = {plus * FULL_SCALE}", f"minus_{run} = {minus * FULL_SCALE}", f"u1_{run} = {u1 * FULL_SCALE}"]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+def test_unit_charges_give_the_weights_back():
+    found = blocks.unit_figures(unit_log())
+    assert found["units12"] == pytest.approx(0.125)
+    assert found["even12"] == pytest.approx(0.001)
+    assert found["unit3"] == pytest.approx(0.0625)
+    assert found["a2"] == pytest.approx(0.25)
+    assert found["imbalance"] == {-15.5: pytest.approx(-0.04), -0.5: pytest.approx(-0.001), 0.5: pytest.approx(0.002),
+                                  15.5: pytest.approx(0.042)}
+
+
+def test_unit_charges_of_the_wrong_sign_fail():
+    with pytest.raises(WaveError):
+        blocks.unit_figures(unit_log(units12=-0.125))
+    with pytest.raises(WaveError):
+        blocks.unit_figures(unit_log(unit3=-0.0625))
+
+
+def test_unit_charges_missing_a_line_fail():
+    with pytest.raises(WaveError):
+        blocks.unit_figures(unit_log(drop="minus_3"))
+    with pytest.raises(WaveError):
+        blocks.unit_figures(unit_log().replace("u1_5 = 0.2", "u1_5 = 0.01"))
+
+
+def test_imbalance_is_linear_in_the_level_on_each_side():
+    table = blocks.imbalance_by_word({-15.5: -0.04, -0.5: -0.001, 0.5: 0.002, 15.5: 0.047})
+    assert table[0] == pytest.approx(0.002)
+    assert table[15] == pytest.approx(0.047)
+    assert table[16] == pytest.approx(-0.001)
+    assert table[31] == pytest.approx(-0.04)
+    # level +8.5 is word 8, halfway between +0.5 and +15.5 in steps of 1/15
+    assert table[8] == pytest.approx(0.002 + 0.045 * 8 / 15)
+    assert table[24] == pytest.approx(-0.001 - 0.039 * 8 / 15)
+
+
+def test_comparator_and_ota2_figures():
+    found = blocks.comparator_figures("hysteresis_mv = 2.0\noffset_mv = -4.0\n")
+    assert found["offset"] == pytest.approx(-0.005)
+    assert found["hysteresis"] == pytest.approx(0.0025)
+    assert blocks.ota2_figures("gain_db = 60\n")["gain2"] == pytest.approx(1000.0)
+    with pytest.raises(WaveError):
+        blocks.comparator_figures("offset_mv = 1\n")
+    with pytest.raises(WaveError):
+        blocks.ota2_figures("gain_db = nan\n")
+
+
+def test_deck_replacements_must_each_occur_once(tmp_path):
+    with pytest.raises(WaveError):
+        blocks.deck("benches/ota2.sp", "header.spice", "cells.spice", replace=[("no such text", "x")])
+    text = blocks.deck("benches/comparator.sp", "header.spice", "cells.spice", until='echo "offset_abs_mv')
+    assert text.rstrip().endswith(".end")
+    assert "hold_flips" not in text
+
+
+def test_parameter_file_refuses_a_value_that_is_not_a_number(tmp_path):
+    block = {"figures": {"a1": 0.25, "a2": float("nan")}, "curve": [], "imbalance": [0.0] * 32}
+    with pytest.raises(WaveError):
+        blocks.write_params(tmp_path / "params.txt", block)
+    block["figures"]["a2"] = 0.25
+    path = blocks.write_params(tmp_path / "params.txt", block, extra_imbalance=0.02)
+    lines = path.read_text().splitlines()
+    assert lines[0].split() == ["a1", "2.500000000000e-01"]
+    assert lines[-1].split()[0] == "imbalance_31" and float(lines[-1].split()[1]) == pytest.approx(0.02)
