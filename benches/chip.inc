@@ -45,9 +45,12 @@ cfilterwire bit_filter 0 5f
 * The bench therefore forces time points from digital ticks whose bridges set a breakpoint at
 * every edge, in windows that follow the clock phases at every corner:
 *   every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises (the decision)
-*   every 0.5 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
-*   every 2 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
+*   every 2 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
+*   every 4 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
 *   rises (the phase edges, lclk and the DAC switching)
+* After each breakpoint ngspice cuts its step to a tenth and then at most doubles it, so a tick
+* every T gives several time points per T, none more than about T/2 apart: at most 1 ns in the
+* precharge window and 2.1 ns over the phase edges (doc/notes/forced-time-point-cost.md).
 * Ticks start once the supply is up (doc/notes/comparator-regeneration-step.md).
 vpace_arm pace_arm_s 0 pwl(0 0 100n 0 101n 1)
 rpace_arm pace_arm_s 0 1meg
@@ -97,7 +100,7 @@ apace_medium [pace_precharge pace_medium] pace_medium pace_medium
 apace_medium_out [pace_medium] [pace_medium_tick] pace_tick
 rpace_medium pace_medium_tick 0 1meg
 .model pace_held d_buffer rise_delay=1p fall_delay=5n
-.model pace_medium d_nand rise_delay=500p fall_delay=500p
+.model pace_medium d_nand rise_delay=2n fall_delay=2n
 
 * phase edges
 apace_sampled pace_p1d pace_sampled pace_late
@@ -111,7 +114,7 @@ apace_coarse [pace_edges pace_coarse] pace_coarse pace_coarse
 apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick
 rpace_coarse pace_coarse_tick 0 1meg
 .model pace_late d_buffer rise_delay=5n fall_delay=1p
-.model pace_coarse d_nand rise_delay=2n fall_delay=2n
+.model pace_coarse d_nand rise_delay=4n fall_delay=4n
 
 .model pace_inverter d_inverter rise_delay=1p fall_delay=1p
 .model pace_nor d_nor rise_delay=1p fall_delay=1p

@@ -54,12 +54,20 @@ def finish(process, log, place, minutes):
     return text, (f"{Path(place).name} ({code})" if failed else None)
 
 
-def run_decks(decks, folder, minutes=60):
-    """Run {name: deck text} side by side, each in folder/name, and return {name: log text}."""
-    runs = {name: start(text, Path(folder) / name) for name, text in decks.items()}
+def run_decks(decks, folder, minutes=60, side_by_side=True):
+    """Run {name: deck text}, each in folder/name, and return {name: log text}.
+
+    side_by_side starts them all at once; otherwise each starts when the one before has ended,
+    so that a bench holds the one core that signoff gave it.
+    """
     logs, failed = {}, []
-    for name, (process, log) in runs.items():
-        logs[name], reason = finish(process, log, Path(folder) / name, minutes)
+    if side_by_side:
+        runs = {name: start(text, Path(folder) / name) for name, text in decks.items()}
+        done = ((name, finish(process, log, Path(folder) / name, minutes)) for name, (process, log) in runs.items())
+    else:
+        done = ((name, finish(*start(text, Path(folder) / name), Path(folder) / name, minutes)) for name, text in decks.items())
+    for name, (text, reason) in done:
+        logs[name] = text
         if reason:
             failed.append(reason)
     if failed:

@@ -164,7 +164,8 @@ def block_decks(header, netlist):
 def model_figures(header, netlist, folder, celsius):
     """Every figure of the loop model at this corner and sample, from its own block runs."""
     folder = Path(folder)
-    logs = run_decks(block_decks(header, netlist), folder, MINUTES)
+    # one deck at a time: signoff counts a command bench as one core, and runs eight at once
+    logs = run_decks(block_decks(header, netlist), folder, MINUTES, side_by_side=False)
     ota1 = ota1_figures(logs["ota1"])
     units = unit_figures(logs["unitcharge"])
 

@@ -55,7 +55,7 @@ def level_curve(binary, params, folder, word):
                 except WaveError as error:
                     refused.append(f"{level:.0f} dBFS, SAC {'on' if sac else 'off'}, seed {seed}: {error}")
                     return None
-            values = [value for value in model.parallel([(one, (seed,)) for seed in CURVE_SEEDS]) if value is not None]
+            values = [value for value in model.parallel([(one, (seed,)) for seed in CURVE_SEEDS], workers=4) if value is not None]
             means.append(float(np.mean(values)) if values else float("nan"))
         rows.append((float(level), *means))
     return rows, refused

@@ -19,7 +19,9 @@ SHORT = {"cycles": 65536, "bin": 131, "length": 65536, "settle": 4096}
 LONG = {"cycles": 1 << 20, "bin": 2097, "length": 1 << 20, "settle": 4096}
 MINUS_3_DBFS = 10 ** (-3 / 20)
 SEEDS = range(1, 9)
-WORKERS = 4
+# The benches run their model processes one at a time: signoff counts a command bench as one
+# core and runs eight at once. make model-curves runs alone and takes four.
+WORKERS = 1
 SUMMARY = ("cycles", "rms_step1", "peak_step1", "peak_u1")
 
 
@@ -76,9 +78,9 @@ def hd2(samples, record=LONG):
     return spectrum.harmonic_dbc(samples, RATE, record["bin"], order=2, count=record["length"])
 
 
-def parallel(jobs):
-    """Run (function, arguments) pairs on a few threads, each starting its own model process."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def parallel(jobs, workers=WORKERS):
+    """Run (function, arguments) pairs on workers threads, each starting its own model process."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 

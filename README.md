@@ -54,22 +54,35 @@ that of a conventional loop while the first integrator takes smaller steps.
 | Clock non-overlap | ≥ 15 ns | 31.2 | 43.1 | 24.8 |  | schematic | clockgen |
 | Delayed phase 2 after delayed phase 1 | ≥ 25 ns | 44.9 | 61.4 | 35.5 |  | schematic | clockgen |
 | SAC logic enables against the rule | 0 | 0 | 0 | 0 |  | schematic | saclogic |
+| SNDR at -3 dBFS after trim, 8-seed mean | ≥ 68 dB | 69.42 | 69.85 | 69.06 | 69.03 to 69.95 | model | model |
+| SNDR with SAC off less SNDR with SAC on, magnitude | ≤ 1 dB | 0.43 | 0.08 | 0.64 |  | model | model |
+| Dynamic range (stretch) | ≥ 80 dB | 80.7 | 81.2 | 80.2 |  | model | model |
+| SAC's cut of the RMS first-integrator step (stretch) | ≥ 50 % | 48.1 (missed) | 48.1 (missed) | 48.1 (missed) |  | model | model |
+| Trim search from the sweep's best, ±2 % imbalance | ≤ 1 step | 0 | 0 | 0 |  | model | trim |
+| HD2 at the searched word, worse sign | ≤ -75 dBc | -102.6 | -99.6 | -107.3 |  | model | trim |
+| HD2 before trim, worse sign (stretch, printed) |  | -79.6 | -79.5 | -79.1 |  | model | trim |
+| Model against transistors, RMS first-integrator step | ≤ 10 % | 0.81 | 0.65 | 2.91 |  | model and extracted | agree |
+| Decisions against u2 or not held, agree | 0 | 0 | 0 | 0 |  | extracted | agree |
+| SAC logic testbench failures | 0 | 0 | one run |  |  | logic | logic |
+| Unknown outputs after reset (Icarus) | 0 | 0 | one run |  |  | logic | logic |
+| Setup slack, slow corner, 5 % derate | ≥ 0 ns | 2.253 | one run |  |  | routed logic | flow |
+| Hold slack, fast corner, 5 % derate | ≥ 0 ns | 0.243 | one run |  |  | routed logic | flow |
+| Detailed-routing violations | 0 | 0 | one run |  |  | routed logic | flow |
 
-The figures come from the whole CI run (`bash .ci/run`) on a clean clone of commit 08ae695 on
-2026-12-24 (a second run on 595ec2c gave the same figures), which ran `signoff run signoff/nuthatch.toml` and `signoff run signoff/integ2.toml`.
+The figures come from the whole CI run (`bash .ci/run`) on a clean clone of commit 65010a8 on
+2026-12-24, which ran `signoff run signoff/nuthatch.toml` and `signoff run signoff/integ2.toml`.
 "Extracted" marks the benches that hold the drawn ota2 or sc2, which signoff simulates from
-their extracted netlists (every whole-circuit bench, ota2, cmfb2, trimcharge and dacimbalance).
-The other blocks are simulated from their schematics, with junction areas and estimated wire
-loads. The transfer and power rows run at tt alone, as their locked rows do. The mismatch
-column holds the least and largest figure over eight fixed-seed samples at tt. No figure comes
-from the model yet: the rows of the model, the trim search, the model's agreement, the logic
-bench and the logic's flow are not built, and they stand in signoff/pending with every other
-open item. CI prints that list.
+their extracted netlists (every whole-circuit bench, ota2, cmfb2, trimcharge and dacimbalance,
+and the block runs of the model, trim and agree benches). The other blocks are simulated from
+their schematics, with junction areas and estimated wire loads. The transfer and power rows run
+at tt alone, as their locked rows do, and the logic and flow rows run once. The mismatch column
+holds the least and largest figure over eight fixed-seed samples at tt. "Model" figures come
+from the loop model with the block figures of that corner or sample.
 
-Every transistor row was met at every corner and in every sample, and the run ended SIGNOFF
-OPEN, with only the unbuilt rows open. signoff labels these figures "schematic" in its tables
-even where its netlists folder holds the extracted ota2 and sc2, which is listed in
-signoff/pending.
+Every row was met at every corner and in every sample except the stretch row on SAC's step cut,
+which the SAC rule leaves at 48 % (it gates nothing and is listed in signoff/pending). signoff
+labels these figures "schematic" in its tables even where its netlists folder holds the
+extracted ota2 and sc2, which is listed in signoff/pending.
 
 The drawn second integrator passes DRC, LVS and extraction, and its row integ2_pm reads
 86.0, 86.6 and 85.4 deg at tt, ss_cold and ff_hot (signoff/integ2.toml, SIGNOFF PASS in the same CI run).
@@ -100,11 +113,15 @@ Two commands cover the usual work:
 
 `make layout` builds the drawn cells and `make layout-png` their pictures. `make tone` runs the
 2048-cycle transistor spectrum at tt (about 1.7 hours) and `make crossings` the crossing runs,
-each recording its output under runs/ with the date, failed or not. Neither gates CI.
+each recording its output under runs/ with the date, failed or not. `make model-curves` draws
+the datasheet's model curves from a model bench run at tt, `make power-blocks` measures each
+block's power, and `make flow` takes the SAC logic through the OpenROAD flow into build/flow.
+None of these gates CI. The datasheet is doc/datasheet.md.
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the design
-machines), ngspice 45 with Verilator's `vlnggen` for d_cosim, Magic, netgen and KLayout, the
-SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest. Only a last
+machines), ngspice 45 with Verilator's `vlnggen` for d_cosim, Verilator and Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys, Magic, netgen and
+KLayout, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which CI prints.
 
@@ -239,6 +256,68 @@ Over eight fixed-seed samples the comparator bench reads 2.75 mV rms at each cor
 whole-circuit mismatch sample decided against u2 at -10.1 mV
 (doc/notes/comparator-offset-whole-circuit.md).
 
+### Loop model
+
+model/nuthatch_model.sv is a real-number SystemVerilog model of the loop, stepped once a clock
+cycle, with rtl/sac_ctrl.sv itself as its SAC logic. Its two integrators are the equations above
+with the blocks' own figures:
+
+    u1[n+1] + (1 + a1) g(u1[n+1])  =  u1[n] + g(u1[n]) + a1 (x[n] + n1[n] - f1[n])
+    u2[n+1] (1 + (1 + c2)/A2)  =  u2[n] (1 + 1/A2) + a2 u1[n] - w12 v[n] - k12 - w3 (e[n] + |e[n]| k3)
+
+    g(u) = integral from 0 to u of du / A1(u)
+
+The first line is the charge balance of an integrator whose OTA has the gain A1(u) at output
+u, so a gain that falls towards the ends of the swing bends the transfer as the transistors
+would. Its result then settles through OTA1's time constant and slew rate in the 0.95 us of
+phase 2 and is clipped at OTA1's swing. w12 and k12 are the signed and even parts of units 1
+and 2, w3 and k3 those of unit 3 at the trim word held on the pins, and c2 is everything at
+OTA2's summing node over Ci2. The comparator decides on u2 against its offset and hysteresis,
+and n1 is the noise bench's in-band sum as white noise at the input, drawn from a seeded
+generator (xorshift64* and Box-Muller).
+
+The figures come from block runs at the same corner and mismatch sample, made inside each
+command bench through signoff's header and netlist (nuthatch/blocks.py):
+
+| Figure | Block run |
+|---|---|
+| OTA1's gain at 13 points over ±0.6 V single-ended, time constant in phase 2 | benches/ota1.sp, with its swing list widened and only the phase-2 loop kept |
+| OTA1's slew rate | its tail current from the same run over the Miller capacitor at the corner |
+| a1 | Cs1 and Ci1 of sc1, measured at the corner |
+| a2, units 1 and 2, unit 3 at trim levels -15.5, -0.5, +0.5 and +15.5 | benches/unitcharge.sp, the clocked second integrator with its comparator |
+| OTA2's gain | benches/ota2.sp, its gain section alone |
+| Comparator offset and hysteresis | benches/comparator.sp, its trip-point search alone, 8 steps |
+| Input noise | the noise bench's terms (.noise of OTA1 and kT/C) |
+
+Unit 3's imbalance at the other trim words is linear in the level between the measured ones, on
+each side of zero. The model is built with Verilator in each bench's own folder, and a
+2^20-sample record takes about 1.6 s. Icarus 13 compiles it, but its run stops at once with a
+segmentation fault, so Verilator is the model's simulator here.
+
+The model bench (nuthatch/modelbench.py) runs the tester's trim search on the model and then
+prints sndr_db, the mean SNDR of seeds 1 to 8 at -3 dBFS and 999.5 Hz (bin 131 of 65536
+samples after 4096 settling cycles, Hann window), the same with SAC disabled, their difference
+sac_off_delta_db, step_cut_pct, peak_u1_fs and dr_db. The dynamic range is taken from the
+8-seed mean SNDR at -60 dBFS plus 60 dB. The trim bench (nuthatch/trimbench.py) adds a 2 %
+imbalance to unit 3 in either sign, runs the search and an exhaustive sweep of all 32 words on
+2^20-sample records (seed 1), and prints the search's distance from the sweep's best, HD2 at
+the searched word and HD2 before trim (the bank's half step taken out). The agree bench
+(nuthatch/agreebench.py) runs the whole circuit on a -3 dBFS 3.9 kHz tone for 8 + 64 cycles
+beside the model on the input that the transistors sampled, without noise, and compares the
+RMS first-integrator steps. It also prints each side's step with feedback on every cycle: the
+model run with SAC disabled, and a1 (x - v) on the transistors' own bits.
+
+### SAC logic
+
+benches/logic_tb.sv checks sac_ctrl against its own table of the rule on directed and seeded
+random bits, with rst and sac_en changed between and across edges, and runs the model with
+ideal blocks to show that switching sac_en while converting settles within 8 cycles and that
+SAC on and off give the same bits. benches/reset_tb.sv is the reset test in Icarus, which
+counts outputs that are X or Z after reset with every input starting unknown. flow/run.sh takes
+rtl/sac_ctrl.sv through the stock OpenROAD flow on sky130hd (slow and fast corners, 5 % derate
+in the SDC, OR_SEED 1) and times the routed netlist with OpenSTA, one corner at a time, with
+the flow's SPEF. en1 must follow bit within 5 ns, and every output lclk's rise within 5 ns.
+
 ## Layout
 
 The second integrator is drawn: ota2 and sc2 with its DAC units and both trim banks. Each cell
@@ -314,16 +393,21 @@ and a latched StrongARM or NOR latch can land in its other state when a step of 
 a clock edge. Neither has a physical cause, but both put wrong bits into the loop. The
 whole-circuit decks (benches/chip.inc) therefore force time points from XSPICE ticks whose
 bridges set a breakpoint at every edge, in windows that open and close on the real clock
-phases: every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises, every 0.5 ns
-from the clock's rise until 5 ns after the strobe falls, and every 2 ns over the phase edges.
+phases: every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises, every 2 ns
+from the clock's rise until 5 ns after the strobe falls, and every 4 ns over the phase edges.
 runs/decision-steps-2026-12-23.txt lists the variants tried and
 runs/decision-steps-2026-12-24.txt one that opened the windows later and failed at ss_cold.
+ngspice cuts its step to a tenth after every breakpoint, so the ticks cost far more time points
+than their spacing suggests; runs/pacing-cost-2026-12-24.txt measures that and the spacing now
+used, which took a quarter fewer iterations than ticks every 0.5 ns and 2 ns and gave no wrong
+decision in 160 dcmean cycles at each corner (doc/notes/forced-time-point-cost.md).
 The decks solve with KLU, about 1.4 times faster here than ngspice's default solver, and set
 xtrtol = 7 so that the XSPICE devices do not tighten the truncation error sevenfold.
 
-A whole-circuit cycle has about 876 time points and costs about 2.9 s of CPU at tt with the
-second integrator extracted (a 22-cycle cut of the dcmean deck, 64.8 s, with two other decks
-running), against 2.6 s on the schematic, and about 3.5 s when every core runs a deck.
+A whole-circuit cycle has about 570 time points at tt with the second integrator extracted (a
+12-cycle cut of the agree deck, runs/pacing-cost-2026-12-24.txt), against 867 with the ticks
+before, which cost about 2.9 s of CPU a cycle with few decks beside it and 3.5 s when every
+core ran a deck.
 
 ### Crossings
 
@@ -364,6 +448,8 @@ tightest row met is the trim bank's largest step at ss_hot, 0.3095 % against 0.3
 | ota2_cmfb_crossed_complements | nuthatch | the PMOS halves of OTA2's refresh switches on each other's complement line, in the schematic and the layout | cmfb2_cm_offset |
 | ota2_cap_via_missing | integ2 | a via missing on one of OTA2's capacitors | lvs |
 | sc2_bridge_reset_lvt | integ2 | a trim bridge reset drawn as an lvt PMOS | lvs |
+| sc1_sampling_cap_typo | nuthatch | the N-side Cs1 typed 22.2 x 20.2 um, which lowers a1 by 4.5 % against unit 3 | model_sac_off (2.6 to 3.2 dB at the three corners, by hand on 2026-12-24) |
+| sac_cancel_keeps_debt | nuthatch | the SAC logic's cancel branch keeps the debt | logic_bench |
 
 Each patch is applied by signoff to a copy of the project, never to the product.
 
