@@ -85,9 +85,11 @@ and what covers it now.
      - serious
      - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
        recorded, and the cycle rate is measured on dcmean first.
-     - transfer_error row at tt. A whole-circuit cycle costs about 2.9 s of CPU at tt with the
-       second integrator extracted. Two CI runs of 2026-12-24 on 8 cores took 29 and 36 minutes
-       and 212 and 264 minutes of CPU, both in the README and listed in signoff/pending. A
+     - transfer_error row at tt. A whole-circuit cycle took about 2.9 s of CPU at tt with the
+       second integrator extracted, and a fifth less since the forced time points were thinned
+       (runs/pacing-cost-2026-12-24.txt). Four CI runs of 2026-12-24 on 8 cores took 29 to 52
+       minutes and 212 to 371 minutes of CPU, the last two with the model, trim and agree
+       benches; all are in the README, and the CI time is listed in signoff/pending. A
        2048-cycle `make tone` finished in 1.7 hours (runs/tone-tt-2026-12-24-2048.txt).
    * - R9
      - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch

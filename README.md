@@ -23,13 +23,13 @@ that of a conventional loop while the first integrator takes smaller steps.
 
 | Row | Limit | tt | ss_cold | ff_hot | 8 mismatch samples at tt | View | Bench |
 |---|---|---|---|---|---|---|---|
-| Bitstream mean error, DC at half scale | ≤ 0.04 | 0.0000 | 0.0000 | 0.0156 | 0.0000 to 0.0000 | extracted | dcmean |
-| Loop step error, worse integrator | ≤ 0.5 % FS | 0.0545 | 0.0454 | 0.0659 | 0.0501 to 0.0803 | extracted | dcmean |
+| Bitstream mean error, DC at half scale | ≤ 0.04 | 0.0156 | 0.0156 | 0.0156 | 0.0000 to 0.0156 | extracted | dcmean |
+| Loop step error, worse integrator | ≤ 0.5 % FS | 0.0739 | 0.0455 | 0.0677 | 0.0523 to 0.0633 | extracted | dcmean |
 | Decisions against u2 or not held, dcmean | 0 | 0 | 0 | 0 | 0 to 0 | extracted | dcmean |
 | Transfer error over four DC levels | ≤ 0.04 | 0.0063 | tt only | tt only |  | extracted | transfer |
 | Decisions against u2 or not held, transfer | 0 | 0 | tt only | tt only |  | extracted | transfer |
-| Start-up | ≤ 32 cycles | 7 | 5 | 7 |  | extracted | startup |
-| Loop step error after start-up | ≤ 0.5 % FS | 0.0549 | 0.0460 | 0.0627 |  | extracted | startup |
+| Start-up | ≤ 32 cycles | 6 | 5 | 6 |  | extracted | startup |
+| Loop step error after start-up | ≤ 0.5 % FS | 0.0538 | 0.0461 | 0.0658 |  | extracted | startup |
 | Decisions against u2 or not held, start-up | 0 | 0 | 0 | 0 |  | extracted | startup |
 | Supply power | ≤ 350 uW | 119.9 | tt only | tt only |  | extracted | power |
 | Decisions against u2 or not held, power | 0 | 0 | tt only | tt only |  | extracted | power |
@@ -57,11 +57,11 @@ that of a conventional loop while the first integrator takes smaller steps.
 | SNDR at -3 dBFS after trim, 8-seed mean | ≥ 68 dB | 69.42 | 69.85 | 69.06 | 69.03 to 69.95 | model | model |
 | SNDR with SAC off less SNDR with SAC on, magnitude | ≤ 1 dB | 0.43 | 0.08 | 0.64 |  | model | model |
 | Dynamic range (stretch) | ≥ 80 dB | 80.7 | 81.2 | 80.2 |  | model | model |
-| SAC's cut of the RMS first-integrator step (stretch) | ≥ 50 % | 48.1 (missed) | 48.1 (missed) | 48.1 (missed) |  | model | model |
+| SAC's cut of the RMS first-integrator step (stretch) | ≥ 50 % | 48.10 (missed) | 48.09 (missed) | 48.13 (missed) |  | model | model |
 | Trim search from the sweep's best, ±2 % imbalance | ≤ 1 step | 0 | 0 | 0 |  | model | trim |
 | HD2 at the searched word, worse sign | ≤ -75 dBc | -102.6 | -99.6 | -107.3 |  | model | trim |
 | HD2 before trim, worse sign (stretch, printed) |  | -79.6 | -79.5 | -79.1 |  | model | trim |
-| Model against transistors, RMS first-integrator step | ≤ 10 % | 0.81 | 0.65 | 2.91 |  | model and extracted | agree |
+| Model against transistors, RMS first-integrator step | ≤ 10 % | 0.64 | 0.65 | 1.15 |  | model and extracted | agree |
 | Decisions against u2 or not held, agree | 0 | 0 | 0 | 0 |  | extracted | agree |
 | SAC logic testbench failures | 0 | 0 | one run |  |  | logic | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | one run |  |  | logic | logic |
@@ -69,7 +69,7 @@ that of a conventional loop while the first integrator takes smaller steps.
 | Hold slack, fast corner, 5 % derate | ≥ 0 ns | 0.243 | one run |  |  | routed logic | flow |
 | Detailed-routing violations | 0 | 0 | one run |  |  | routed logic | flow |
 
-The figures come from the whole CI run (`bash .ci/run`) on a clean clone of commit 65010a8 on
+The figures come from the whole CI run (`bash .ci/run`) on a clean clone of commit b915ae4 on
 2026-12-24, which ran `signoff run signoff/nuthatch.toml` and `signoff run signoff/integ2.toml`.
 "Extracted" marks the benches that hold the drawn ota2 or sc2, which signoff simulates from
 their extracted netlists (every whole-circuit bench, ota2, cmfb2, trimcharge and dacimbalance,
@@ -458,15 +458,27 @@ Each patch is applied by signoff to a copy of the project, never to the product.
 `bash .ci/run` installs what it can (Magic, netgen and KLayout from Debian, the Python
 packages of requirements.txt), builds the SAC logic and both layouts from source, runs pytest,
 prints signoff/pending and runs `signoff run` on signoff/nuthatch.toml and signoff/integ2.toml.
-CI was run twice on a clean clone on 2026-12-24, on 8 cores with `/usr/bin/time -v bash .ci/run`,
-and both runs ended green with the same figures. On commit 08ae695 it took 28 minutes 56
-seconds and 212 minutes of CPU (12733 s of user and system time), of which the spec check of
-nuthatch took 1496 s and its planted faults 184 s. On commit 595ec2c, which only moved the
-layout scripts' shared procedures into one file (the drawn geometry is identical), it took 36
-minutes 2 seconds and 264 minutes of CPU (spec 1855 s, faults 226 s), so the same work ran about
-a quarter slower on the second day's machine load. The wall time is thus at or over the 30
-minutes aimed at, and the CPU total over the 180 minutes aimed at. Both are listed in
-signoff/pending. The CPU was measured with every core running a deck, where a whole-circuit
-cycle costs about 3.5 s of CPU against 2.9 s with few decks beside it, so a 2-core machine would
-spend less, but that has not been measured.
 
+| Commit | Date | Wall time | CPU (user and system) | nuthatch spec | nuthatch faults | Verdicts |
+|---|---|---|---|---|---|---|
+| 08ae695 | 2026-12-24 | 28 min 56 s | 212 min | 1496 s | 184 s | both SIGNOFF PASS |
+| 595ec2c | 2026-12-24 | 36 min 2 s | 264 min | 1855 s | 226 s | both SIGNOFF PASS |
+| 65010a8 | 2026-12-24 | 50 min 29 s | 356 min | 2464 s | 467 s | both SIGNOFF PASS |
+| b915ae4 | 2026-12-24 | 51 min 39 s | 371 min | 2603 s | 381 s | both SIGNOFF PASS |
+
+Each was run on a clean clone on 8 cores with `/usr/bin/time -v bash .ci/run` and ended with
+exit status 0. 08ae695 and 595ec2c hold the same design; 65010a8 added the model, trim and
+agree benches and two planted faults; b915ae4 forces fewer time points in the whole-circuit
+decks and runs the command benches' block decks one at a time. Side by side on the same
+machine those two changes cut 19 % of a whole-circuit deck's CPU and 22 % of the model bench's
+(runs/pacing-cost-2026-12-24.txt, runs/block-solver-2026-12-24.txt), but the same deck's CPU
+varied by a quarter between runs made hours apart, so totals of CI runs on different hours do
+not compare to better than that.
+
+CI is over the 30 minutes and 180 minutes of CPU aimed at, and signoff/pending lists it. In the
+run of b915ae4 the whole-circuit runs took at most 265 of the 371 CPU minutes (the sum of their
+run times) and everything else about 105. The locked rows and the planted faults need about
+3060 whole-circuit cycles; with no forced time points at all, which puts wrong decisions into
+the loop, they would still cost about 150 minutes, so the aim is out of reach for ngspice at
+these rows. A 2-core machine would need about three hours, more than CI's two; that has not
+been measured.

@@ -50,17 +50,17 @@ converting: the loop settles within 8 cycles (logic bench, model).
 
 Each row holds at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V,
 85 C, low R and C), and the mismatch rows over eight fixed-seed samples at tt, unless the
-corner column says otherwise. The worst figure is from the CI run on commit 65010a8 of
+corner column says otherwise. The worst figure is from the CI run on commit b915ae4 of
 2026-12-24 (`bash .ci/run`, signoff run signoff/nuthatch.toml). "Extracted" means the second
 integrator (ota2, sc2) was simulated from its drawn layout and the rest from schematics with
 estimated wire loads.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Bitstream mean error, DC at half scale | ≤ 0.04 | 0.0156 | ff_hot | extracted |
-| The same over mismatch | ≤ 0.04 | 0.0000 | every sample | extracted |
+| Bitstream mean error, DC at half scale | ≤ 0.04 | 0.0156 | every corner | extracted |
+| The same over mismatch | ≤ 0.04 | 0.0156 | sample 4 | extracted |
 | Transfer error over -0.85, -0.25, +0.25, +0.85 of full scale | ≤ 0.04 | 0.0063 | tt only | extracted |
-| Start-up from the supply ramp | ≤ 32 cycles | 7 | tt, ff_hot | extracted |
+| Start-up from the supply ramp | ≤ 32 cycles | 6 | tt, ff_hot | extracted |
 | Supply power | ≤ 350 uW | 119.9 uW | tt only | extracted |
 | In-band input noise, estimate from .noise and kT/C | ≤ 40 uV | 31.5 uV | ff_hot | schematic |
 | OTA1 phase margin, phase 1, phase 2 and reset | ≥ 60 deg | 75.7 deg | ff_hot | schematic |
@@ -73,9 +73,9 @@ estimated wire loads.
 | Trim search from the sweep's best, ±2 % imbalance | ≤ 1 step | 0 | every corner | model |
 | HD2 at the searched word | ≤ -75 dBc | -99.6 dBc | ss_cold | model |
 | HD2 before trim (printed) | | -79.1 dBc | ff_hot | model |
-| Model against transistors, RMS first-integrator step | ≤ 10 % | 2.91 % | ff_hot | model, extracted |
+| Model against transistors, RMS first-integrator step | ≤ 10 % | 1.15 % | ff_hot | model, extracted |
 | Dynamic range (stretch) | ≥ 80 dB | 80.2 dB | ff_hot | model |
-| SAC's cut of the RMS first-integrator step (stretch) | ≥ 50 % | 48.1 %, missed | every corner | model |
+| SAC's cut of the RMS first-integrator step (stretch) | ≥ 50 % | 48.09 %, missed | ss_cold | model |
 | SAC logic testbench failures | 0 | 0 | one run | logic |
 | Unknown outputs after reset | 0 | 0 | one run | logic |
 | Setup slack, slow corner, 5 % derate | ≥ 0 ns | 2.253 ns | one run | routed logic |
@@ -86,9 +86,9 @@ The project's own rows on blocks and modes:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Loop step error against the loop equations | ≤ 0.5 % | 0.066 % | ff_hot | extracted |
-| The same after start-up | ≤ 0.5 % | 0.063 % | ff_hot | extracted |
-| The same over mismatch | ≤ 0.5 % | 0.080 % | sample 5 | extracted |
+| Loop step error against the loop equations | ≤ 0.5 % | 0.074 % | tt | extracted |
+| The same after start-up | ≤ 0.5 % | 0.066 % | ff_hot | extracted |
+| The same over mismatch | ≤ 0.5 % | 0.063 % | sample 4 | extracted |
 | Decisions against u2 or not held, in every whole-circuit run | 0 | 0 | every corner and sample | extracted |
 | OTA1 DC gain over ±0.41 V | ≥ 75 dB | 77.9 dB | ff_hot | schematic |
 | OTA1 tail margin | ≥ 0 mV | 153 mV | ss_cold | schematic |
@@ -154,7 +154,7 @@ The production procedure is nuthatch/trim.py:
 
 With a 2 % imbalance added to unit 3 in the model, the search landed on the exhaustive sweep's
 best word at every corner, and HD2 went from -79.1 to -79.6 dBc before trim to -99.6 dBc or
-lower (trim bench, CI run of 65010a8). The curve
+lower (trim bench, CI run of b915ae4). The curve
 below is the sweep at tt with +2 % (runs/model-curves-tt-2026-12-24.txt).
 
 ![HD2 against trim level](model-hd2-trim.png)
@@ -165,7 +165,7 @@ below is the sweep at tt with +2 % (runs/model-curves-tt-2026-12-24.txt).
 |---|---|---|---|
 | SNDR at -3 dBFS, 8-seed mean, tt | 69.42 dB | 69.85 dB | model |
 | RMS first-integrator step, -3 dBFS 1 kHz | 0.112 of full scale | 0.216 | model |
-| RMS first-integrator step, -3 dBFS 3.9 kHz, tt | 0.114 | 0.217 (feedback on every cycle, same bits) | transistors, extracted second integrator |
+| RMS first-integrator step, -3 dBFS 3.9 kHz, tt | 0.113 | 0.218 (feedback on every cycle, same bits) | transistors, extracted second integrator (agree bench, CI run of b915ae4) |
 | Peak first-integrator output, -3 dBFS | 0.95 of full scale (±0.38 V single-ended) | 0.77 | model at tt with SAC on, ideal blocks with SAC off (logic bench) |
 
 SAC halves the first integrator's RMS step (48 % less) but raises its peak, since the first
@@ -229,7 +229,7 @@ These are listed in signoff/pending, which CI prints.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| SAC's cut of the RMS first-integrator step, stretch row of 50 % | 48.1 % (model), 47.3 % (transistors at tt) | The SAC rule defers and cancels only what it can, and its cut at -3 dBFS is 48 % with ideal blocks too. The row gates nothing. |
+| SAC's cut of the RMS first-integrator step, stretch row of 50 % | 48.1 % (model), 48.0 % (transistors at tt) | The SAC rule defers and cancels only what it can, and its cut at -3 dBFS is 48 % with ideal blocks too. The row gates nothing. |
 | OTA1 DC gain of 75 dB over its swing at the crossings fs_hot and ff_hot_low (1.62 V, 85 C) | 68.6 dB and 72.3 dB | The fast lvt PMOS loads and the second stage lose output resistance there. Seven sizings were recorded without reaching it (doc/notes/ota1-gain-fast-pmos-low-supply.md). The CI corners hold it. |
 | Two sets of eight noise seeds agreeing within 0.2 dB | 0.34 dB apart | A test of the review's claim about the 8-seed mean, kept as a listed miss. The SAC-off row's margin at ff_hot is 0.36 dB. |
-| CI time and CPU | see the README | The model's block runs and the agreement run added about an hour of CPU to a CI run that was already over its aim. |
+| CI time and CPU, 30 min and 180 CPU-min aimed at | 51 min 39 s and 371 CPU-min (CI run of b915ae4) | The locked rows need about 3060 whole-circuit cycles, which ngspice cannot run in 180 CPU-min even with no forced time points; the README gives the runs and attempts. |
