@@ -465,18 +465,21 @@ prints signoff/pending and runs `signoff run` on signoff/nuthatch.toml and signo
 | 595ec2c | 2026-12-24 | 36 min 2 s | 264 min | 1855 s | 226 s | both SIGNOFF PASS |
 | 65010a8 | 2026-12-24 | 50 min 29 s | 356 min | 2464 s | 467 s | both SIGNOFF PASS |
 | b915ae4 | 2026-12-24 | 51 min 39 s | 371 min | 2603 s | 381 s | both SIGNOFF PASS |
+| e7c64fc | 2026-12-24 | 40 min 6 s | 275 min | 1872 s | 449 s | both SIGNOFF PASS |
 
 Each was run on a clean clone on 8 cores with `/usr/bin/time -v bash .ci/run` and ended with
 exit status 0. 08ae695 and 595ec2c hold the same design; 65010a8 added the model, trim and
 agree benches and two planted faults; b915ae4 forces fewer time points in the whole-circuit
-decks and runs the command benches' block decks one at a time. Side by side on the same
+decks and runs the command benches' block decks one at a time; e7c64fc changed only documents
+and signoff/pending's reasons, and printed every figure of b915ae4 again. Side by side on the same
 machine those two changes cut 19 % of a whole-circuit deck's CPU and 22 % of the model bench's
 (runs/pacing-cost-2026-12-24.txt, runs/block-solver-2026-12-24.txt), but the same deck's CPU
-varied by a quarter between runs made hours apart, so totals of CI runs on different hours do
-not compare to better than that.
+varied by a quarter between runs made hours apart, and the same work took 371 and 275 CPU
+minutes in the runs of b915ae4 and e7c64fc, so totals of CI runs made at different hours do not
+compare to better than that.
 
-CI is over the 30 minutes and 180 minutes of CPU aimed at, and signoff/pending lists it. In the
-run of b915ae4 the whole-circuit runs took at most 265 of the 371 CPU minutes (the sum of their
+CI is over the 30 minutes and 180 minutes of CPU aimed at in every run, and signoff/pending
+lists it. In the run of b915ae4 the whole-circuit runs took at most 265 of the 371 CPU minutes (the sum of their
 run times) and everything else about 105. The locked rows and the planted faults need about
 3060 whole-circuit cycles; with no forced time points at all, which puts wrong decisions into
 the loop, they would still cost about 150 minutes, so the aim is out of reach for ngspice at

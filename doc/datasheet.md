@@ -232,4 +232,4 @@ These are listed in signoff/pending, which CI prints.
 | SAC's cut of the RMS first-integrator step, stretch row of 50 % | 48.1 % (model), 48.0 % (transistors at tt) | The SAC rule defers and cancels only what it can, and its cut at -3 dBFS is 48 % with ideal blocks too. The row gates nothing. |
 | OTA1 DC gain of 75 dB over its swing at the crossings fs_hot and ff_hot_low (1.62 V, 85 C) | 68.6 dB and 72.3 dB | The fast lvt PMOS loads and the second stage lose output resistance there. Seven sizings were recorded without reaching it (doc/notes/ota1-gain-fast-pmos-low-supply.md). The CI corners hold it. |
 | Two sets of eight noise seeds agreeing within 0.2 dB | 0.34 dB apart | A test of the review's claim about the 8-seed mean, kept as a listed miss. The SAC-off row's margin at ff_hot is 0.36 dB. |
-| CI time and CPU, 30 min and 180 CPU-min aimed at | 51 min 39 s and 371 CPU-min (CI run of b915ae4) | The locked rows need about 3060 whole-circuit cycles, which ngspice cannot run in 180 CPU-min even with no forced time points; the README gives the runs and attempts. |
+| CI time and CPU, 30 min and 180 CPU-min aimed at | 40 to 52 min and 275 to 371 CPU-min for the same code (CI runs of b915ae4 and e7c64fc) | The locked rows need about 3060 whole-circuit cycles, which ngspice cannot run in 180 CPU-min even with no forced time points; the README gives the runs and attempts. |
