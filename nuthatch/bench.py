@@ -60,16 +60,18 @@ def run_decks(decks, folder, minutes=60, side_by_side=True):
     side_by_side starts them all at once; otherwise each starts when the one before has ended,
     so that a bench holds the one core that signoff gave it.
     """
-    logs, failed = {}, []
-    if side_by_side:
-        runs = {name: start(text, Path(folder) / name) for name, text in decks.items()}
-        done = ((name, finish(process, log, Path(folder) / name, minutes)) for name, (process, log) in runs.items())
-    else:
-        done = ((name, finish(*start(text, Path(folder) / name), Path(folder) / name, minutes)) for name, text in decks.items())
-    for name, (text, reason) in done:
-        logs[name] = text
-        if reason:
-            failed.append(reason)
+    logs, failed, running = {}, [], {}
+
+    def wait(name):
+        logs[name], reason = finish(*running.pop(name), Path(folder) / name, minutes)
+        failed.extend([reason] if reason else [])
+
+    for name, text in decks.items():
+        running[name] = start(text, Path(folder) / name)
+        if not side_by_side:
+            wait(name)
+    for name in list(running):
+        wait(name)
     if failed:
         raise WaveError(f"ngspice failed on {', '.join(failed)}; see run.log in each")
     return logs

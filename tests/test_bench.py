@@ -1,13 +1,9 @@
 """run_decks: side by side or one at a time, every log returned, a failed deck named."""
 
-import shutil
-
 import pytest
 
 from nuthatch import bench
 from nuthatch.waves import WaveError
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def divider(top):
