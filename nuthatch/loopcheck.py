@@ -73,3 +73,22 @@ def step_errors(u1, u2, bits, inputs, sac_enabled=True, skip=0):
         raise WaveError("step check needs more bits than skip")
     first, second = step_deviations(u1, u2, bits, inputs, sac_enabled)
     return split(first, skip), split(second, skip)
+
+
+def recovery_cycles(deviations1, deviations2, limit_pct=0.5, tail=16):
+    """Steps until both integrators' deviations stay within limit_pct of full scale to the end.
+
+    Each deviation series starts at the first step after an overload. Its offset, the median of
+    its last tail steps, is taken out first, as the loop takes up a constant offset. A series that
+    ends outside the limit gives its own length.
+    """
+    series = [np.asarray(values, dtype=float) for values in (deviations1, deviations2)]
+    if series[0].size != series[1].size or series[0].size <= tail or tail < 1:
+        raise WaveError("the recovery check needs two equal series longer than the tail")
+    if not all(np.all(np.isfinite(values)) for values in series):
+        raise WaveError("a step deviation is not finite")
+    inside = np.ones(series[0].size, dtype=bool)
+    for values in series:
+        inside &= 100 * np.abs(values - np.median(values[-tail:])) <= limit_pct
+    outside = np.flatnonzero(~inside)
+    return int(outside[-1]) + 1 if outside.size else 0

@@ -106,6 +106,20 @@ def tone(table, args, vdd):
     print_decisions(decision_check(table, args, 1, args.settle + args.count, vdd))
 
 
+def overload(table, args, vdd):
+    total = args.overload + args.count
+    bits, u1, u2, inputs, *_ = segment(table, args, 1, total, vdd)
+    first, second = loopcheck.step_deviations(u1, u2, bits, inputs)
+    after = slice(args.overload, None)
+    cycles = loopcheck.recovery_cycles(first[after], second[after], args.limit)
+    if cycles >= args.count:
+        print(f"the loop steps were still off the loop equations at the end of the run, {args.count} cycles after the overload", file=sys.stderr)
+    print(f"u1_peak_fs = {np.abs(u1).max():.4f}")
+    print(f"u2_peak_fs = {np.abs(u2).max():.4f}")
+    print(f"recovery_cycles = {cycles}")
+    print_decisions(decision_check(table, args, 1 + args.overload, args.count, vdd))
+
+
 def demo(table, args, vdd):
     bits, u1, u2, inputs, *_ = segment(table, args, 1, args.count, vdd)
     print(f"cycles = {bits.size}")
@@ -119,7 +133,7 @@ def demo(table, args, vdd):
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m nuthatch.post")
-    parser.add_argument("bench", choices=["dcmean", "startup", "power", "tone", "demo"])
+    parser.add_argument("bench", choices=["dcmean", "startup", "power", "tone", "overload", "demo"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--table", default="samples.txt")
     parser.add_argument("--period", type=float, default=2e-6)
@@ -129,6 +143,8 @@ def parse(argv):
     parser.add_argument("--first", type=int, default=0, help="start-up: first cycle after the supply ramp")
     parser.add_argument("--startup-skip", type=int, default=24, help="start-up: steps left out of the step check")
     parser.add_argument("--tone-bin", type=int, default=8)
+    parser.add_argument("--overload", type=int, default=16, help="overload: cycles driven past full scale from cycle 1")
+    parser.add_argument("--limit", type=float, default=0.5, help="overload: step error limit, in %% of full scale")
     parser.add_argument("--vcm", type=float, default=0.9)
     parser.add_argument("--vdd", type=float, default=None)
     return parser.parse_args(argv)
@@ -141,7 +157,7 @@ def main(argv=None):
         if vdd is None:
             raise WaveError("no supply given: set SIGNOFF_VDD or --vdd")
         table = read_table(Path(args.dir) / args.table)
-        {"dcmean": dcmean, "startup": startup, "power": power, "tone": tone, "demo": demo}[args.bench](table, args, float(vdd))
+        {"dcmean": dcmean, "startup": startup, "power": power, "tone": tone, "overload": overload, "demo": demo}[args.bench](table, args, float(vdd))
     except (WaveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,18 +11,24 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 2e-6
 
 
-def write_table(folder, segments, vdd=1.8, unit3=1.0, flips=None):
+def write_table(folder, segments, vdd=1.8, unit3=1.0, flips=None, disturb=None):
     """A per-cycle table as the decks write it, from the ideal loop. Each segment is a reset cycle and count active ones.
 
-    flips maps a cycle to the share of it (0.45 or 0.75) at which the bit read is inverted.
+    A segment's level is one input for all its cycles, or a list of count inputs. flips maps a
+    cycle to the share of it (0.45 or 0.75) at which the bit read is inverted, and disturb maps
+    a cycle to an error added to u1 as read in that cycle.
     """
     rows = []
     cycle = 0
     for level, count in segments:
-        u1, u2, bits = idealloop.run(np.full(count, level), unit3=unit3)
-        states = [(0.0, 0.0, 1)] + [(u1[index], u2[index], bits[index]) for index in range(count)]
+        inputs = np.broadcast_to(np.asarray(level, dtype=float), (count,))
+        u1, u2, bits = idealloop.run(inputs, unit3=unit3)
+        u1 = u1.copy()
+        for index in range(count):
+            u1[index] += (disturb or {}).get(cycle + 1 + index, 0.0)
+        states = [(0.0, 0.0, 1, inputs[0])] + [(u1[index], u2[index], bits[index], inputs[index]) for index in range(count)]
         held = 1
-        for first, second, bit in states:
+        for first, second, bit, level in states:
             # a cycle's decision comes at its middle, so its first half still holds the last bit
             for share in (0.1, 0.45, 0.75, 0.95):
                 level_now = held if share < 0.5 else bit
@@ -140,3 +146,41 @@ def test_startup_sees_a_dead_unit_three(tmp_path, capsys):
     write_table(tmp_path, [(0.0, 70)], unit3=0.0)
     assert post.main(["startup", "--dir", str(tmp_path), "--vdd", "1.8", "--first", "1"]) == 0
     assert figures(capsys.readouterr().out)["step2_error_pct"] > 2.0
+
+
+OVERLOAD = [1.5] * 16 + [0.5] * 41
+
+
+def test_overload_of_an_ideal_loop_recovers_at_once(tmp_path, capsys):
+    write_table(tmp_path, [(OVERLOAD, 57)])
+    assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["recovery_cycles"] == 0
+    assert found["wrong_decisions"] == 0
+    assert found["u1_peak_fs"] > 1.0
+
+
+@pytest.mark.parametrize("cycle, expected", [(17, 1), (25, 9), (40, 24)])
+def test_overload_recovery_counts_to_the_last_step_off(tmp_path, capsys, cycle, expected):
+    # u1 read 2 % high in one cycle puts the steps into and out of that reading off, and the
+    # later of the two is the step of that cycle
+    write_table(tmp_path, [(OVERLOAD, 57)], disturb={cycle: 0.02})
+    assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["recovery_cycles"] == expected
+
+
+def test_overload_counts_wrong_decisions_after_the_overload_only(tmp_path, capsys):
+    _, u2, _ = idealloop.run(np.array(OVERLOAD))
+    during = next(index + 1 for index in range(2, 15) if abs(0.8 * u2[index]) > 0.05)
+    after = next(index + 1 for index in range(20, 50) if abs(0.8 * u2[index]) > 0.05)
+    write_table(tmp_path, [(OVERLOAD, 57)], flips={during: 0.75})
+    assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 0
+    write_table(tmp_path, [(OVERLOAD, 57)], flips={after: 0.75})
+    assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_decisions"] == 1
+
+
+def test_overload_needs_the_whole_run(tmp_path):
+    write_table(tmp_path, [(OVERLOAD[:40], 40)])
+    assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
