@@ -137,9 +137,12 @@ save v(outa_p) v(outa_n) v(outb_p) v(outb_n)
 
 * step size
 * A step that needs more than 2 V couples through less than the real load, and gives no figure.
-tran 0.5n 8.8u 0 2n
+* The trial step comes two cycles early, 200 ns into the phase 2 that has the same bit, because
+* the coupling is that of the same switch state, and the trial run is 4 us shorter.
+alter @vstep[pwl] = [ 0 0 4.7u 0 4.71u 1 ]
+tran 0.5n 4.8u 0 2n
 let cmdiff = 1e3*((v(outa_p) + v(outa_n)) - (v(outb_p) + v(outb_n)))/2
-meas tran unit_jump max cmdiff from=8.7u to=8.8u
+meas tran unit_jump max cmdiff from=4.7u to=4.8u
 let step_v = 100/unit_jump
 set step_v = $&step_v
 destroy all

@@ -90,8 +90,9 @@ def startup(table, args, vdd):
 
 def power(table, args, vdd):
     count = int(table["time"][-1] / args.period) - 2
-    if count < 8:
+    if count <= args.settle + 8:
         raise WaveError(f"only {count} cycles in the power run")
+    print_steps(step_figures(table, args, 1, count, vdd))
     print_decisions(decision_check(table, args, 1, count, vdd))
 
 

@@ -120,6 +120,15 @@ def test_power_counts_decisions(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["wrong_decisions"] == 1
 
 
+def test_power_prints_the_loop_step_figures(tmp_path, capsys):
+    write_table(tmp_path, [(0.25, 64)])
+    assert post.main(["power", "--settle", "16", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["step_error_pct"] < 1e-3
+    write_table(tmp_path, [(0.25, 64)], unit3=0.0)
+    assert post.main(["power", "--settle", "16", "--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["step2_error_pct"] > 2.0
+
+
 def test_power_needs_its_table(tmp_path):
     assert post.main(["power", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
 
