@@ -57,8 +57,9 @@ xclkwire lclk 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(strobe) v(lclk) v(vdd)
-* 50 ps steps, since the strobe lead and the line edges are a few hundred ps
-tran 0.05n 6.2u 0 0.05n
+* 100 ps steps at most, since the strobe lead and the line edges are a few hundred ps
+* At tt, 50 ps steps moved no edge time by more than 0.03 ns and took twice the CPU.
+tran 0.05n 6.2u 0 0.1n
 
 * edges of the cycle that starts near 4 us
 * Switches count as off below 10% of the supply (NMOS gate) or above 90% (PMOS gate),
