@@ -42,8 +42,8 @@ save v(strobe) v(bit) v(bitb) v(vdd)
 
 * trip points by bisection
 * Each trial makes one decision at -40 mV (or +40 mV) and then one at the trial input,
-* searching +-20 mV. The search state is kept in variables because every run opens a
-* new plot.
+* searching +-20 mV in 8 steps to 0.16 mV, which the 10 mV offset budget does not need finer.
+* The search state is kept in variables because every run opens a new plot.
 set direction = 0
 while $direction < 2
   let value = 20m*(2*$direction - 1)
@@ -55,7 +55,7 @@ while $direction < 2
   let value = 1.8 - value
   set pre_n = $&value
   set step = 0
-  while $step < 11
+  while $step < 8
     let trial = ($below + $above)/2
     let test_p = 0.9 + trial/2
     let test_n = 0.9 - trial/2
