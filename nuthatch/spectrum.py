@@ -9,6 +9,8 @@ from .waves import WaveError
 BAND = (300.0, 3400.0)
 # A Hann window spreads a coherent tone over its own bin and one each side.
 LOBE = 1
+# what the window leaves of DC and of the record's mean ends here
+FIRST_BIN = LOBE + 1
 # The first bins past the lobe must sit this far below the tone bin (dB). A tone half a bin off
 # leaves them 14 dB and 31 dB down, while a coherent tone leaves only the noise floor there.
 CLEAR_DB = 40.0
@@ -54,6 +56,18 @@ def _bins(centre, count):
     return [index for index in range(centre - LOBE, centre + LOBE + 1) if 0 < index < count]
 
 
+def band_bins(count, rate, band=BAND):
+    """First and last bin of the band in a record of count samples: each edge at its nearest bin, never below FIRST_BIN."""
+    if count < 1 or rate <= 0 or not band[0] < band[1]:
+        raise WaveError(f"no band of {band} in {count} samples at {rate} Hz")
+    width = rate / count
+    low = max(FIRST_BIN, int(np.floor(band[0] / width + 0.5)))
+    high = min(count // 2, int(np.floor(band[1] / width + 0.5)))
+    if high < low:
+        raise WaveError(f"the band {band[0]:g} to {band[1]:g} Hz holds no bin of a {count}-sample record")
+    return low, high
+
+
 def check_tone(power, tone_bin, low, high):
     """Fail unless tone_bin holds the largest power in bins low..high and both bins just past the lobe are CLEAR_DB down."""
     peak = low + int(np.argmax(power[low:high + 1]))
@@ -67,7 +81,7 @@ def check_tone(power, tone_bin, low, high):
 
 
 def analyse(samples, rate, tone_bin, band=BAND, harmonics=5, count=None):
-    """SNDR, signal level and harmonic levels (dBc) of a record with a coherent tone in tone_bin.
+    """SNDR, signal level, harmonic levels (dBc) and the band used, for a record with a coherent tone in tone_bin.
 
     The record must be a power of two long, and exactly count long when count is given.
     """
@@ -78,7 +92,7 @@ def analyse(samples, rate, tone_bin, band=BAND, harmonics=5, count=None):
         raise WaveError(f"record of {size} samples is not a power of two")
     power = power_spectrum(samples)
     width = rate / size
-    low, high = int(np.ceil(band[0] / width)), int(np.floor(band[1] / width))
+    low, high = band_bins(size, rate, band)
     if not low <= tone_bin <= high:
         raise WaveError(f"tone bin {tone_bin} is outside the band, bins {low}..{high}")
     check_tone(power, tone_bin, low, high)
@@ -97,6 +111,8 @@ def analyse(samples, rate, tone_bin, band=BAND, harmonics=5, count=None):
         "sndr_db": 10 * np.log10(signal / rest) if rest > 0 else np.inf,
         "signal_dbfs": 10 * np.log10(signal / 0.5),
         "harmonics_dbc": levels,
+        "band_bins": (low, high),
+        "band_hz": (low * width, high * width),
     }
 
 

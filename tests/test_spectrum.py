@@ -175,3 +175,81 @@ def test_bit_record_of_the_wrong_length_or_missing_fails(tmp_path):
         spectrum.read_bits(tmp_path / "missing.txt", 16)
     with pytest.raises(WaveError):
         spectrum.read_bits(CASES / "pattern_bits.txt", 0)
+
+
+# Band edges
+
+SHORT = 2048
+
+
+def with_spur(count, tone_bin, spur_bin, spur_dbc=-40.0, floor=0.0):
+    """A -6 dBFS coherent tone, a coherent spur spur_dbc below it and an optional white floor."""
+    phase = 2 * np.pi * np.arange(count) / count
+    record = 0.5 * np.sin(tone_bin * phase)
+    if spur_bin is not None:
+        record = record + 0.5 * 10 ** (spur_dbc / 20) * np.sin(spur_bin * phase + 0.4)
+    return record + floor * np.random.default_rng(3).standard_normal(count)
+
+
+@pytest.mark.parametrize("count, edges", [(SHORT, (2, 14)), (COUNT, (39, 446)), (1 << 20, (629, 7130)), (512, (2, 3))])
+def test_band_edges_go_to_the_nearest_bin_and_not_below_bin_2(count, edges):
+    assert spectrum.band_bins(count, RATE) == edges
+    found = spectrum.analyse(with_spur(count, edges[0] + 1, None), RATE, edges[0] + 1)
+    width = RATE / count
+    assert found["band_bins"] == edges
+    assert found["band_hz"] == pytest.approx((edges[0] * width, edges[1] * width))
+
+
+def test_band_that_holds_no_bin_fails():
+    with pytest.raises(WaveError):
+        spectrum.band_bins(64, RATE)
+    with pytest.raises(WaveError):
+        spectrum.band_bins(SHORT, RATE, band=(3400.0, 300.0))
+
+
+@pytest.mark.parametrize("count", [SHORT, COUNT])
+def test_tone_just_inside_each_edge_is_taken_and_just_outside_is_refused(count):
+    low, high = spectrum.band_bins(count, RATE)
+    for inside in (low, high):
+        assert spectrum.analyse(with_spur(count, inside, None), RATE, inside)["signal_dbfs"] == pytest.approx(-6.02, abs=0.05)
+    for outside in (low - 1, high + 1):
+        with pytest.raises(WaveError, match="outside the band"):
+            spectrum.analyse(with_spur(count, outside, None), RATE, outside)
+
+
+@pytest.mark.parametrize("count, tone_bin", [(SHORT, 5), (COUNT, 131)])
+def test_spur_at_each_edge_counts_and_one_past_the_lobe_does_not(count, tone_bin):
+    # A coherent spur puts 1, 1/4 and 1/4 of its power (over 1.5) into its bin and the two beside it,
+    # so at an edge bin the band holds 5/6 of it, one bin out 1/6, and two bins out none.
+    low, high = spectrum.band_bins(count, RATE)
+    at_edge = 40 - 10 * np.log10(5 / 6)
+    one_out = 40 - 10 * np.log10(1 / 6)
+    for edge, outward in ((high, 1), (low, -1)):
+        if edge + outward < 1:
+            continue
+        sndr = lambda spur: spectrum.analyse(with_spur(count, tone_bin, spur), RATE, tone_bin)["sndr_db"]
+        assert sndr(edge) == pytest.approx(at_edge, abs=0.01)
+        assert sndr(edge + outward) == pytest.approx(one_out, abs=0.01)
+        assert sndr(edge + 2 * outward) > 150
+
+
+def test_top_bin_of_a_short_record_is_in_the_band():
+    # 3400 Hz is bin 13.9 of 2048 samples at 500 kHz; rounding inward would stop at bin 13
+    assert spectrum.analyse(with_spur(SHORT, 5, 14), RATE, 5)["sndr_db"] == pytest.approx(40 - 10 * np.log10(5 / 6), abs=0.01)
+
+
+def test_low_frequency_tone_stays_out_of_the_band():
+    # 100 Hz (bin 13 of 65536) at -6 dBc beside a floor that sets the SNDR near 60 dB
+    floor = 0.5 / np.sqrt(2) * 10 ** (-60 / 20) / np.sqrt((3400 - 300) / 250e3)
+    plain = spectrum.analyse(with_spur(COUNT, TONE, None, floor=floor), RATE, TONE)["sndr_db"]
+    hum = spectrum.analyse(with_spur(COUNT, TONE, 13, spur_dbc=-6.0, floor=floor), RATE, TONE)["sndr_db"]
+    assert plain == pytest.approx(60.0, abs=0.5)
+    assert hum == pytest.approx(plain, abs=0.01)
+    # the same tone at 400 Hz, inside the band, takes the SNDR down to about 6 dB
+    inside = spectrum.analyse(with_spur(COUNT, TONE, 52, spur_dbc=-6.0, floor=floor), RATE, TONE)["sndr_db"]
+    assert inside == pytest.approx(6.0, abs=0.1)
+
+
+def test_short_record_with_a_dc_offset_reads_as_without():
+    plain = spectrum.analyse(with_spur(SHORT, 5, 14), RATE, 5)["sndr_db"]
+    assert spectrum.analyse(with_spur(SHORT, 5, 14) + 0.3, RATE, 5)["sndr_db"] == pytest.approx(plain, abs=1e-9)
