@@ -52,18 +52,28 @@ module model_main;
         return radius * $cos(angle);
     endfunction
 
+    // every figure that a parameter file must give once, besides the gain curve
+    localparam int FIGURE_COUNT = 14;
+    localparam string FIGURES[FIGURE_COUNT] = '{"a1", "a2", "load2", "units12", "even12", "unit3", "gain2", "tau1",
+                                                 "slew1", "settle_time", "swing1", "offset", "hysteresis", "noise_rms"};
+
     // block figures: one "name value" pair a line
     task automatic read_params(input string path);
         integer fd, count;
         string name, word_text;
         real value;
         real gain_u1[$], gain_db[$];
+        bit given[string];
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: cannot open %s", path);
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%s %f\n", name, value);
             if (count == -1) break;
             if (count != 2) $fatal(1, "model: unreadable line in %s after %s", path, name);
+            if (name != "gain1_u1" && name != "gain1_db") begin
+                if (given.exists(name)) $fatal(1, "model: %s is given twice in %s", name, path);
+                given[name] = 1'b1;
+            end
             case (name)
                 "a1": dut.a1 = value;
                 "a2": dut.a2 = value;
@@ -92,6 +102,13 @@ module model_main;
             endcase
         end
         $fclose(fd);
+
+        // a figure left out would run ideal
+        foreach (FIGURES[index])
+            if (!given.exists(FIGURES[index])) $fatal(1, "model: %s gives no %s", path, FIGURES[index]);
+        for (int word = 0; word < 32; word++)
+            if (!given.exists($sformatf("imbalance_%0d", word))) $fatal(1, "model: %s gives no imbalance_%0d", path, word);
+        if (gain_u1.size() == 0) $fatal(1, "model: %s gives no gain curve", path);
         if (gain_u1.size() != gain_db.size()) $fatal(1, "model: %0d gain points against %0d levels", gain_db.size(), gain_u1.size());
         if (gain_u1.size() == 1) $fatal(1, "model: one gain point is no curve");
         if (gain_u1.size() > 1) begin
@@ -174,7 +191,7 @@ module model_main;
                 if ((u1 < 0.0 ? -u1 : u1) > peak_u1) peak_u1 = u1 < 0.0 ? -u1 : u1;
                 if ((step1 < 0.0 ? -step1 : step1) > peak_step) peak_step = step1 < 0.0 ? -step1 : step1;
             end
-            if (trace_fd != 0) $fwrite(trace_fd, "%0d %.9e %.9e %.9e %0d\n", n, x, u1, u2, bit_out);
+            if (trace_fd != 0) $fwrite(trace_fd, "%0d %.15e %.15e %.15e %0d\n", n, x, u1, u2, bit_out);
         end
 
         if (bits_fd != 0) begin

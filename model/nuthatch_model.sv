@@ -24,10 +24,11 @@ module nuthatch_model #(
     output logic       sgn3
 );
 
-    // block figures, written by the testbench before the first cycle
+    // Block figures, ideal until the testbench writes them before the first cycle. model_main
+    // requires every one from its parameter file; the logic testbench runs these ideal values.
     real a1 = 0.25;               // Cs1/Ci1
     real a2 = 0.25;               // Cs2/Ci2
-    real load2 = 0.4375;          // all capacitors at OTA2's summing node over Ci2
+    real load2 = 0.4375;          // OTA2's summing node in phase 2 but for Ci2, over Ci2
     real units12 = 0.125;         // units 1 and 2, signed weight
     real even12 = 0.0;            // units 1 and 2, charge that keeps its sign
     real unit3 = 0.0625;          // unit 3, signed weight
@@ -35,7 +36,7 @@ module nuthatch_model #(
     real gain2 = 0.0;             // OTA2 DC gain, 0 for an ideal OTA
     real tau1 = 0.0;              // OTA1 closed-loop time constant in phase 2, s
     real slew1 = 1e12;            // OTA1 slew rate, full scale a second
-    real settle_time = 0.9e-6;    // phase 2 length
+    real settle_time = 0.9e-6;    // first-stage transfer, p2d rise to p2 fall, s
     real swing1 = 10.0;           // u1's clipping level
     real offset = 0.0;            // comparator trip point, full scale
     real hysteresis = 0.0;        // comparator trip-point split, full scale

@@ -6,13 +6,12 @@ are silent in transient, on the input that the transistor run sampled in each cy
 the trim word that the bench holds on the pins (+1/2 step).
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, blocks, model, post
+from . import bench, blocks, loopcheck, model, post
 from .bench import environment
 from .waves import WaveError, read_table
 
@@ -29,34 +28,16 @@ def rms(values):
     return float(np.sqrt(np.mean(values ** 2)))
 
 
-def transistor_steps(table, vdd, a1, settle=SETTLE, count=COUNT):
-    """The transistors' first-integrator steps, the steps of feedback on every cycle with the
-    same bits, the inputs and the bits, for cycles 1 .. settle + count."""
+def transistor_cycles(table, vdd, settle=SETTLE, count=COUNT):
+    """The transistors' u1, u2 and inputs (one longer than the bits) and bits for cycles 1 .. settle + count."""
     args = post.parse(["demo", "--settle", str(settle), "--count", str(count)])
-    bits, u1, _, inputs, *_ = post.segment(table, args, 1, settle + count, vdd)
-    steps = np.diff(u1)
-    every = a1 * (inputs[:-1] - bits)
-    return steps, every, inputs[:-1], bits
+    bits, u1, u2, inputs, *_ = post.segment(table, args, 1, settle + count, vdd)
+    return {"u1": u1, "u2": u2, "x": inputs, "bits": bits}
 
 
-def trace_steps(path, count):
-    """First-integrator steps of a model trace (u1 after each cycle, from a cleared state)."""
-    if not Path(path).is_file():
-        raise WaveError(f"{path}: no such trace")
-    lines = Path(path).read_text().split("\n")
-    if not lines or lines[0].split() != ["cycle", "x", "u1", "u2", "bit"]:
-        raise WaveError(f"{path} is not a model trace")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) != count or any(len(row) != 5 or row[4] not in ("0", "1") for row in rows):
-        raise WaveError(f"{path} holds {len(rows)} cycles, not {count} of five fields")
-    try:
-        u1 = np.array([0.0] + [float(row[2]) for row in rows])
-    except ValueError as error:
-        raise WaveError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(u1)):
-        raise WaveError(f"{path}: a state is not finite")
-    bits = np.array([1.0 if row[4] == "1" else -1.0 for row in rows])
-    return np.diff(u1), bits
+def every_cycle_steps(cycles, a1):
+    """First-integrator steps with feedback on every cycle, on a run's own inputs and bits."""
+    return a1 * (cycles["x"][: cycles["bits"].size] - cycles["bits"])
 
 
 def step_error_pct(model_rms, transistor_rms):
@@ -65,18 +46,17 @@ def step_error_pct(model_rms, transistor_rms):
     return 100 * abs(model_rms - transistor_rms) / transistor_rms
 
 
-def model_run(binary, params, folder, inputs, sac, name):
-    folder = Path(folder).resolve()
-    path = folder / f"{name}_inputs.txt"
-    path.write_text("\n".join(f"{value:.9e}" for value in inputs) + "\n")
-    trace = folder / f"{name}_trace.txt"
-    arguments = [str(Path(binary).resolve()), f"+params={Path(params).resolve()}", f"+inputs={path}", f"+trace={trace}", f"+cycles={len(inputs)}",
-                 "+settle=0", "+seed=0", f"+sac={int(sac)}", f"+trim={BENCH_WORD}"]
-    finished = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
-        raise WaveError(f"the model run {name} failed; see {name}.log")
-    return trace_steps(trace, len(inputs))
+def second_stage_error_pct(cycles, skip=SETTLE):
+    """Loop error of the second integrator's steps, % of full scale, with the debt replayed from the run's own bits."""
+    bits = cycles["bits"]
+    inputs = np.append(cycles["x"][: bits.size], 0.0)
+    _, (_, error) = loopcheck.step_errors(cycles["u1"], cycles["u2"], bits.astype(int), inputs, skip=skip)
+    return error
+
+
+def worse_second_stage(circuit_pct, model_pct):
+    """The larger of the two second-stage loop errors: each side must follow the loop equations."""
+    return max(circuit_pct, model_pct)
 
 
 def run():
@@ -99,20 +79,30 @@ def run():
         raise WaveError(f"ngspice failed on the whole circuit, {failed}; see circuit/run.log")
 
     table = read_table(place / "samples.txt")
-    steps, every, inputs, bits = transistor_steps(table, vdd, block["figures"]["a1"])
-    model_steps, model_bits = model_run(binary, params, folder, inputs, True, "sac")
-    model_every, _ = model_run(binary, params, folder, inputs, False, "every_cycle")
+    circuit = transistor_cycles(table, vdd)
+    inputs = circuit["x"][:-1]
+    sac = model.trace(binary, params, folder, "sac", inputs, sac=True, word=BENCH_WORD)
+    every = model.trace(binary, params, folder, "every_cycle", inputs, sac=False, word=BENCH_WORD)
 
     window = slice(SETTLE, None)
-    circuit_rms, model_rms = rms(steps[window]), rms(model_steps[window])
+    steps = {name: np.diff(cycles["u1"])[window] for name, cycles in (("circuit", circuit), ("model", sac), ("every", every))}
+    circuit_rms, model_rms = rms(steps["circuit"]), rms(steps["model"])
+    circuit_every = rms(every_cycle_steps(circuit, block["figures"]["a1"])[window])
     print(f"rms_step1_circuit = {circuit_rms:.5f}")
     print(f"rms_step1_model = {model_rms:.5f}")
-    print(f"rms_step1_every_cycle_circuit = {rms(every[window]):.5f}")
-    print(f"rms_step1_every_cycle_model = {rms(model_every[window]):.5f}")
-    print(f"step_cut_circuit_pct = {100 * (1 - circuit_rms / rms(every[window])):.2f}")
-    print(f"step_cut_model_pct = {100 * (1 - model_rms / rms(model_every[window])):.2f}")
-    print(f"bits_equal_pct = {100 * np.mean(model_bits == bits):.1f}")
+    print(f"rms_step1_every_cycle_circuit = {circuit_every:.5f}")
+    print(f"rms_step1_every_cycle_model = {rms(steps['every']):.5f}")
+    print(f"step_cut_circuit_pct = {100 * (1 - circuit_rms / circuit_every):.2f}")
+    print(f"step_cut_model_pct = {100 * (1 - model_rms / rms(steps['every'])):.2f}")
+    print(f"bits_equal_pct = {100 * np.mean(sac['bits'] == circuit['bits']):.1f}")
     print(f"step_error_pct = {step_error_pct(model_rms, circuit_rms):.3f}")
+
+    # second integrator against the loop equations, each side on its own bits
+    circuit_second, model_second = second_stage_error_pct(circuit), second_stage_error_pct(sac)
+    print(f"step2_loop_error_circuit_pct = {circuit_second:.4f}")
+    print(f"step2_loop_error_model_pct = {model_second:.4f}")
+    print(f"step2_loop_error_pct = {worse_second_stage(circuit_second, model_second):.4f}")
+
     args = post.parse(["demo", "--settle", str(SETTLE), "--count", str(COUNT)])
     post.print_decisions(post.decision_check(table, args, 1, SETTLE + COUNT, vdd))
 

@@ -22,11 +22,14 @@ GAIN_SWINGS = [round(-0.6 + 0.1 * index, 3) for index in range(13)]
 GAIN_SWINGS[6] = 0.001
 # below this gain the output no longer follows, and the model clips u1 there
 CLIP_DB = 30.0
-# phase 2 from the delayed phase 1 fall to the phase 2 fall
-SETTLE_TIME = 0.95e-6
 # trim levels of the unit charge runs, in steps
 UNIT_LEVELS = (-15.5, -0.5, 0.5, 15.5)
 U1_OFFSET_RUN = 5
+
+
+# every figure of the model's parameter file, besides OTA1's gain curve and unit 3's imbalance
+FIGURES = ("a1", "a2", "load2", "units12", "even12", "unit3", "gain2", "tau1", "slew1", "settle_time", "swing1",
+           "offset", "hysteresis", "noise_rms")
 
 
 def deck(template, header, netlist, replace=(), until=None):
@@ -133,6 +136,30 @@ def imbalance_by_word(imbalance):
     return table
 
 
+def transfer_time(log):
+    """The first stage's transfer in seconds: Cs1's bottom plate moves at p2d's rise and its top plate leaves the
+    summing node at p2's fall."""
+    values = noise.printed_values(log, ["p2d_rise_ns", "p2_fall_ns"])
+    time = (values["p2_fall_ns"] - values["p2d_rise_ns"]) * 1e-9
+    if not 0.5e-6 < time < 1e-6:
+        raise WaveError(f"the clock generator gives a transfer of {time * 1e9:.1f} ns, not a part of the 1 us phase")
+    return time
+
+
+def summing_load(log, a2):
+    """Everything at OTA2's summing node in phase 2 but Ci2, over Ci2, with the capacitance of the whole node."""
+    values = noise.printed_values(log, ["sum_ff", "ci2_ff"])
+    total, ci2 = values["sum_ff"], values["ci2_ff"]
+    if ci2 <= 0 or total <= ci2 * (1 + a2):
+        raise WaveError(f"the summing node reads {total:.1f} fF with Ci2 {ci2:.1f} fF, less than Ci2 and Cs2")
+    return (total - ci2) / ci2
+
+
+def unit3_weight_pct(figures):
+    """How far unit 3's signed weight is from the debt a1 a2 that the first integrator holds, in %."""
+    return 100 * abs(figures["unit3"] / (figures["a1"] * figures["a2"]) - 1)
+
+
 def comparator_figures(log):
     values = noise.printed_values(log, ["offset_mv", "hysteresis_mv"])
     return {"offset": values["offset_mv"] * 1e-3 / FULL_SCALE, "hysteresis": values["hysteresis_mv"] * 1e-3 / FULL_SCALE}
@@ -140,6 +167,15 @@ def comparator_figures(log):
 
 def ota2_figures(log):
     return {"gain2": 10 ** (noise.printed_values(log, ["gain_db"])["gain_db"] / 20)}
+
+
+OTA2_LOOP_COPY = """xsc2 u1p u1n vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db bit bitb en3 sgn3
++ trim4 trim3 trim2 trim1 trim0 rst netp netn outp outn vdd 0 sc2
+xota2 gatep gaten outp outn vcm ibias2 p1 p1b p2 p2b vdd 0 ota2
+xcompare outp outn strobe decision decisionb vdd 0 comparator
+xcdecision decision 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdecisionb decisionb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+"""
 
 
 def block_decks(header, netlist):
@@ -152,12 +188,20 @@ def block_decks(header, netlist):
             ("set swings = ( -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.41 )", f"set swings = ( {swings} )"),
             ("set swing_count = 11", f"set swing_count = {len(GAIN_SWINGS)}"),
         ]),
-        "ota2": deck("benches/ota2.sp", header, netlist, replace=[("while $index le 4", "while $index le 0")],
-                     until='echo "gain_min_db'),
-        # eight bisection steps resolve 0.16 mV, enough for the model
+        # the gain copy alone, without the loop copy, its second integrator and comparator
+        "ota2": deck("benches/ota2.sp", header, netlist, until='echo "gain_min_db', replace=[
+            ("while $index le 4", "while $index le 0"),
+            (OTA2_LOOP_COPY, ""),
+            ("lcmchold cmchold xota2.cmc 1G\n", ""),
+        ]),
+        # Six bisection steps resolve 0.6 mV, 1e-3 of full scale at u2, where the loop shapes an
+        # error twice over.
         "comparator": deck("benches/comparator.sp", header, netlist, until='echo "offset_abs_mv',
-                           replace=[("while $step < 11", "while $step < 8")]),
+                           replace=[("while $step < 11", "while $step < 6")]),
         "unitcharge": deck("benches/unitcharge.sp", header, netlist),
+        # 2 ns steps move the transfer's length by about 1 ns
+        "clockgen": deck("benches/clockgen.sp", header, netlist, replace=[("tran 0.05n 6.2u 0 0.05n", "tran 2n 6.2u 0 2n")]),
+        "sumload": deck("benches/sumload.sp", header, netlist),
     }
 
 
@@ -186,14 +230,14 @@ def model_figures(header, netlist, folder, celsius):
     figures = {
         "a1": a1,
         "a2": units["a2"],
-        "load2": units["a2"] + units["units12"] + units["unit3"],
+        "load2": summing_load(logs["sumload"], units["a2"]),
         "units12": units["units12"],
         "even12": units["even12"],
         "unit3": units["unit3"],
         "gain2": ota2_figures(logs["ota2"])["gain2"],
         "tau1": ota1["tau1"],
         "slew1": slew1,
-        "settle_time": SETTLE_TIME,
+        "settle_time": transfer_time(logs["clockgen"]),
         "swing1": ota1["swing1"],
         **comparator_figures(logs["comparator"]),
         # the in-band sum as white noise at the input, over the whole Nyquist band
@@ -209,8 +253,17 @@ def model_figures(header, netlist, folder, celsius):
 
 
 def write_params(path, block, extra_imbalance=0.0):
-    """The model's parameter file, one 'name value' pair a line."""
-    lines = [f"{name} {value:.12e}" for name, value in block["figures"].items()]
+    """The model's parameter file, one 'name value' pair a line, with every figure the model needs."""
+    figures = block["figures"]
+    missing = [name for name in FIGURES if name not in figures]
+    unknown = [name for name in figures if name not in FIGURES]
+    if missing or unknown:
+        raise WaveError(f"model figures missing: {', '.join(missing) or 'none'}; unknown: {', '.join(unknown) or 'none'}")
+    if len(block["curve"]) < 2:
+        raise WaveError(f"OTA1's gain curve has {len(block['curve'])} points, not two or more")
+    if len(block["imbalance"]) != 32:
+        raise WaveError(f"unit 3's imbalance is given for {len(block['imbalance'])} trim words, not 32")
+    lines = [f"{name} {figures[name]:.12e}" for name in FIGURES]
     for u1, gain in block["curve"]:
         lines.append(f"gain1_u1 {u1:.12e}")
         lines.append(f"gain1_db {gain:.12e}")

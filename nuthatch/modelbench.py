@@ -8,12 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, model, trim
+from . import blocks, model, spectrum, trim
 from .bench import environment
 from .bench import main as bench_main
 
-# dynamic range from a low tone, where SNDR rises with the level one for one
-LOW_LEVEL_DBFS = -60.0
+# dynamic range from the sweep's lowest tone, where SNDR rises with the level one for one
+LOW_LEVEL_DBFS = model.SAC_LEVELS_DBFS[0]
 
 
 def print_blocks(block):
@@ -23,11 +23,14 @@ def print_blocks(block):
     print(f"a2 = {figures['a2']:.6f}")
     print(f"units12 = {figures['units12']:.6f}")
     print(f"unit3 = {figures['unit3']:.6f}")
+    print(f"unit3_weight_pct = {blocks.unit3_weight_pct(figures):.4f}")
+    print(f"load2 = {figures['load2']:.4f}")
     print(f"imbalance_pct = {50 * (block['imbalance_levels'][-0.5] + block['imbalance_levels'][0.5]):.4f}")
     print(f"trim_step_pct = {100 * (block['imbalance_levels'][15.5] - block['imbalance_levels'][0.5]) / 15:.4f}")
     print(f"gain1_wide_min_db = {min(gains):.3f}")
     print(f"swing1_fs = {figures['swing1']:.4f}")
     print(f"tau1_ns = {figures['tau1'] * 1e9:.3f}")
+    print(f"settle_time_ns = {figures['settle_time'] * 1e9:.2f}")
     print(f"slew1_v_per_us = {figures['slew1'] * blocks.FULL_SCALE * 1e-6:.3f}")
     print(f"gain2_db = {20 * np.log10(figures['gain2']):.3f}")
     print(f"offset_mv = {figures['offset'] * blocks.FULL_SCALE * 1e3:.4f}")
@@ -56,6 +59,9 @@ def run():
     print(f"hd2_dbc = {dict(readings)[word]:.2f}")
 
     # SNDR, SAC on and off, the same seeds
+    low_bin, high_bin = spectrum.band_bins(model.SHORT["length"], model.RATE)
+    print(f"band_low_hz = {low_bin * model.RATE / model.SHORT['length']:.2f}")
+    print(f"band_high_hz = {high_bin * model.RATE / model.SHORT['length']:.2f}")
     sndr_on, values_on, runs_on = model.seed_means(binary, params, records, word, sac=True, prefix="on")
     sndr_off, values_off, runs_off = model.seed_means(binary, params, records, word, sac=False, prefix="off")
     print(f"sndr_seed_min_db = {values_on.min():.3f}")
@@ -74,8 +80,14 @@ def run():
     print(f"peak_u1_fs = {peak:.4f}")
     print(f"peak_u1_mv = {1e3 * peak * blocks.FULL_SCALE / 2:.1f}")
 
-    # dynamic range
-    low, _, _ = model.seed_means(binary, params, records, word, amplitude=10 ** (LOW_LEVEL_DBFS / 20), prefix="low")
+    # SAC on and off over the levels, and the dynamic range from the lowest
+    rows = model.level_sweep(binary, params, records, word)
+    (folder / "sac_levels.txt").write_text("level_dbfs sndr_sac_db sndr_no_sac_db\n"
+                                           + "".join(f"{level:g} {on:.3f} {off:.3f}\n" for level, on, off in rows))
+    level, gap = model.largest_gap(rows)
+    print(f"sac_levels_worst_dbfs = {level:g}")
+    print(f"sac_levels_delta_db = {gap:.3f}")
+    low = dict((level, on) for level, on, _ in rows)[LOW_LEVEL_DBFS]
     print(f"sndr_low_db = {low:.3f}")
     print(f"dr_db = {low - LOW_LEVEL_DBFS:.3f}")
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nuthatch import blocks
+from nuthatch import blocks, model
 from nuthatch.waves import WaveError
 
 FULL_SCALE = 0.8
@@ -119,11 +119,69 @@ def test_deck_replacements_must_each_occur_once(tmp_path):
 
 
 def test_parameter_file_refuses_a_value_that_is_not_a_number(tmp_path):
-    block = {"figures": {"a1": 0.25, "a2": float("nan")}, "curve": [], "imbalance": [0.0] * 32}
+    block = model.ideal_block(a2=float("nan"))
     with pytest.raises(WaveError):
         blocks.write_params(tmp_path / "params.txt", block)
-    block["figures"]["a2"] = 0.25
-    path = blocks.write_params(tmp_path / "params.txt", block, extra_imbalance=0.02)
+    path = blocks.write_params(tmp_path / "params.txt", model.ideal_block(a2=0.2489), extra_imbalance=0.02)
     lines = path.read_text().splitlines()
     assert lines[0].split() == ["a1", "2.500000000000e-01"]
+    assert lines[1].split() == ["a2", "2.489000000000e-01"]
     assert lines[-1].split()[0] == "imbalance_31" and float(lines[-1].split()[1]) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("name", blocks.FIGURES)
+def test_parameter_file_refuses_a_missing_figure(tmp_path, name):
+    block = model.ideal_block()
+    del block["figures"][name]
+    with pytest.raises(WaveError, match=name):
+        blocks.write_params(tmp_path / "params.txt", block)
+
+
+def test_parameter_file_refuses_an_unknown_figure_a_short_curve_or_table(tmp_path):
+    block = model.ideal_block()
+    block["figures"]["a3"] = 0.25
+    with pytest.raises(WaveError, match="a3"):
+        blocks.write_params(tmp_path / "params.txt", block)
+    with pytest.raises(WaveError):
+        blocks.write_params(tmp_path / "params.txt", model.ideal_block(curve=[(0.0, 80.0)]))
+    block = model.ideal_block()
+    block["imbalance"] = block["imbalance"][:31]
+    with pytest.raises(WaveError):
+        blocks.write_params(tmp_path / "params.txt", block)
+
+
+def test_transfer_time_from_the_clock_generator():
+    log = "p2d_rise_ns = 1060.27\np2_fall_ns = 2000.32\np2_rise_ns = 1046.8\n"
+    assert blocks.transfer_time(log) == pytest.approx(940.05e-9)
+    # the phases the other way round, or a line missing, give no transfer
+    with pytest.raises(WaveError):
+        blocks.transfer_time("p2d_rise_ns = 2000.32\np2_fall_ns = 1060.27\n")
+    with pytest.raises(WaveError):
+        blocks.transfer_time("p2_fall_ns = 2000.32\n")
+
+
+def test_summing_load_over_ci2():
+    # Cs2 and three units, 7 Cu, with 2 Cu more of trim bank, switches and wire, on Ci2 of 16 Cu
+    assert blocks.summing_load("sum_ff = 1375\nci2_ff = 880\n", 0.25) == pytest.approx(9 / 16)
+    with pytest.raises(WaveError):
+        blocks.summing_load("sum_ff = 880\nci2_ff = 1375\n", 0.25)
+    with pytest.raises(WaveError):
+        blocks.summing_load("sum_ff = 1000\nci2_ff = 880\n", 0.25)
+    with pytest.raises(WaveError):
+        blocks.summing_load("sum_ff = 1375\n", 0.25)
+
+
+def test_unit3_weight_either_side_of_a1_a2():
+    assert blocks.unit3_weight_pct({"a1": 0.25, "a2": 0.248973, "unit3": 0.061472}) == pytest.approx(1.2384, abs=1e-3)
+    assert blocks.unit3_weight_pct({"a1": 0.25, "a2": 0.25, "unit3": 0.0625 * 1.004}) == pytest.approx(0.4)
+    assert blocks.unit3_weight_pct({"a1": 0.25, "a2": 0.25, "unit3": 0.0625 * 0.996}) == pytest.approx(0.4)
+
+
+def test_block_decks_hold_their_cuts():
+    decks = blocks.block_decks("header.spice", "cells.spice")
+    assert set(decks) == {"ota1", "ota2", "comparator", "unitcharge", "clockgen", "sumload"}
+    assert "xsc2" not in decks["ota2"] and "xcompare" not in decks["ota2"] and "xgain" in decks["ota2"]
+    assert "while $step < 6" in decks["comparator"]
+    assert "tran 2n 6.2u 0 2n" in decks["clockgen"] and "p2d_rise_ns" in decks["clockgen"]
+    for text in decks.values():
+        assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
