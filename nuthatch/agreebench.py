@@ -3,7 +3,9 @@
 Run by signoff once a corner as python3 -m nuthatch.agreebench. The transistor run and the
 model's block runs go side by side. The model runs without noise, because the transistors
 are silent in transient, on the input that the transistor run sampled in each cycle, with
-the trim word that the bench holds on the pins (+1/2 step).
+the trim word that the bench holds on the pins (+1/2 step). The first-integrator steps depend
+on the SAC rule and a1 alone, so each side's second-integrator steps are also checked against
+the loop equations, which is where unit 3 shows.
 """
 
 import sys
