@@ -194,8 +194,8 @@ def block_decks(header, netlist):
             (OTA2_LOOP_COPY, ""),
             ("lcmchold cmchold xota2.cmc 1G\n", ""),
         ]),
-        # Six bisection steps resolve 0.6 mV, 1e-3 of full scale at u2, where the loop shapes an
-        # error twice over.
+        # Six bisection steps resolve 0.6 mV, under 1e-3 of full scale at u2, where the loop's
+        # second-order shaping takes such an error out of the band.
         "comparator": deck("benches/comparator.sp", header, netlist, until='echo "offset_abs_mv',
                            replace=[("while $step < 11", "while $step < 6")]),
         "unitcharge": deck("benches/unitcharge.sp", header, netlist),

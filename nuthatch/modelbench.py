@@ -87,7 +87,7 @@ def run():
     level, gap = model.largest_gap(rows)
     print(f"sac_levels_worst_dbfs = {level:g}")
     print(f"sac_levels_delta_db = {gap:.3f}")
-    low = dict((level, on) for level, on, _ in rows)[LOW_LEVEL_DBFS]
+    low = {row[0]: row[1] for row in rows}[LOW_LEVEL_DBFS]
     print(f"sndr_low_db = {low:.3f}")
     print(f"dr_db = {low - LOW_LEVEL_DBFS:.3f}")
 
