@@ -197,3 +197,10 @@ def largest_gap(rows):
             raise WaveError(f"SNDR at {level:g} dBFS is not a number")
     level, on, off = max(rows, key=lambda row: abs(row[1] - row[2]))
     return level, abs(on - off)
+
+
+def largest_shortfall(rows):
+    """The level and size of the largest SNDR without SAC - SNDR with it, which is negative where SAC leads everywhere."""
+    largest_gap(rows)
+    level, on, off = max(rows, key=lambda row: row[2] - row[1])
+    return level, off - on

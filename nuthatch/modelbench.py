@@ -87,6 +87,10 @@ def run():
     level, gap = model.largest_gap(rows)
     print(f"sac_levels_worst_dbfs = {level:g}")
     print(f"sac_levels_delta_db = {gap:.3f}")
+    # SAC's own cost, apart from levels where the conventional loop does worse
+    level, shortfall = model.largest_shortfall(rows)
+    print(f"sac_levels_shortfall_dbfs = {level:g}")
+    print(f"sac_levels_shortfall_db = {shortfall:.3f}")
     low = {row[0]: row[1] for row in rows}[LOW_LEVEL_DBFS]
     print(f"sndr_low_db = {low:.3f}")
     print(f"dr_db = {low - LOW_LEVEL_DBFS:.3f}")

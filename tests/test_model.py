@@ -315,6 +315,16 @@ def test_largest_gap_in_both_orders():
         model.largest_gap([(-45.0, float("nan"), 33.0)])
 
 
+def test_largest_shortfall_counts_sac_behind_only():
+    rows = [(-60.0, 20.0, 20.3), (-51.0, 30.3, 28.4), (-45.0, 30.5, 33.3)]
+    assert model.largest_shortfall(rows) == (-45.0, pytest.approx(2.8))
+    assert model.largest_shortfall(list(reversed(rows))) == (-45.0, pytest.approx(2.8))
+    assert model.largest_shortfall(rows[:2]) == (-60.0, pytest.approx(0.3))
+    assert model.largest_shortfall([(-51.0, 30.3, 28.4)]) == (-51.0, pytest.approx(-1.9))
+    with pytest.raises(WaveError):
+        model.largest_shortfall([(-45.0, 30.0, float("inf"))])
+
+
 def with_unit3(path, folder, unit3):
     lines = [f"unit3 {unit3:.12e}" if line.split()[0] == "unit3" else line for line in path.read_text().splitlines()]
     changed = Path(folder) / "params_unit3.txt"
