@@ -12,7 +12,8 @@ CYCLES, SETTLE, TONE = 16384, 1024, 33
 RECORD = {"cycles": CYCLES, "bin": TONE, "length": CYCLES, "settle": SETTLE}
 AMPLITUDE = 10 ** (-3 / 20)
 CASES = Path(__file__).parent / "cases"
-# block figures of a model bench run at tt, with unit 3 1.24 % below a1 a2
+# block figures of `signoff sim signoff/nuthatch.toml model --corner tt --samples 0` on 2026-12-24
+# (sc2 and OTA2 extracted), with unit 3 1.24 % below a1 a2
 TT_PARAMS = CASES / "model_params_tt.txt"
 
 
