@@ -46,8 +46,9 @@ def build(folder):
     """Compile the model into folder and return the binary."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # gcc's -O2 in place of Verilator's default -Os runs a record about 15 % faster with the same bits
     command = ["verilator", "--binary", "-O3", "--top-module", "model_main", "-Mdir", "obj_dir", "-o", "nuthatch_model",
-               *[str(ROOT / source) for source in SOURCES]]
+               "-MAKEFLAGS", "OPT_FAST=-O2", *[str(ROOT / source) for source in SOURCES]]
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "build.log").write_text(run.stdout + run.stderr)
     binary = folder / "obj_dir" / "nuthatch_model"
