@@ -197,10 +197,10 @@ def block_decks(header, netlist):
         # Six bisection steps resolve 0.6 mV, under 1e-3 of full scale at u2, where the loop's
         # second-order shaping takes such an error out of the band.
         "comparator": deck("benches/comparator.sp", header, netlist, until='echo "offset_abs_mv',
-                           replace=[("while $step < 11", "while $step < 6")]),
+                           replace=[("while $step < 8", "while $step < 6")]),
         "unitcharge": deck("benches/unitcharge.sp", header, netlist),
         # 2 ns steps move the transfer's length by about 1 ns
-        "clockgen": deck("benches/clockgen.sp", header, netlist, replace=[("tran 0.05n 6.2u 0 0.05n", "tran 2n 6.2u 0 2n")]),
+        "clockgen": deck("benches/clockgen.sp", header, netlist, replace=[("tran 0.05n 6.2u 0 0.1n", "tran 2n 6.2u 0 2n")]),
         "sumload": deck("benches/sumload.sp", header, netlist),
     }
 
