@@ -6,10 +6,9 @@ otherwise. Any run that fails or prints less than it should ends the bench with 
 """
 
 import math
-import re
 from pathlib import Path
 
-from . import noise, noisebench
+from . import heldloop, noise, noisebench
 from .bench import inline, run_decks
 from .waves import WaveError
 
@@ -49,22 +48,12 @@ def deck(template, header, netlist, replace=(), until=None):
     return text
 
 
-GAIN_LINE = re.compile(r"^swing\s+(\S+)\s+V:\s+gain\s+(\S+)\s+dB", re.MULTILINE)
-
-
 def ota1_figures(log, swings=GAIN_SWINGS):
     """OTA1's gain curve (u1 in full scale, dB), clip level, time constant and slew rate."""
-    points = [(float(swing), float(gain)) for swing, gain in GAIN_LINE.findall(log)]
-    if [swing for swing, _ in points] != [float(swing) for swing in swings]:
-        raise WaveError(f"the OTA1 run printed gains at {[swing for swing, _ in points]}, not the swing list")
-    if not all(math.isfinite(gain) for _, gain in points):
-        raise WaveError("the OTA1 run printed a gain that is not a number")
-    printed = noise.printed_values(log, ["crossover2_mhz", "tail_ua"])
-    if printed["crossover2_mhz"] <= 0 or printed["tail_ua"] <= 0:
-        raise WaveError("the OTA1 run printed no crossover or tail current")
+    figures = heldloop.ota1_figures(log, swings)
 
-    # single-ended swing s is u1 = 2 s / 0.8
-    curve = [(2 * swing / FULL_SCALE, gain) for swing, gain in points]
+    # single-ended output level s is u1 = 2 s / 0.8
+    curve = [(2 * level / FULL_SCALE, gain) for _, level, gain, _, _ in figures["points"]]
     middle = min(range(len(curve)), key=lambda index: abs(curve[index][0]))
     clip = curve[-1][0]
     for u1, gain in curve[middle:]:
@@ -78,8 +67,8 @@ def ota1_figures(log, swings=GAIN_SWINGS):
     return {
         "curve": curve,
         "swing1": clip,
-        "tau1": 1 / (2 * math.pi * printed["crossover2_mhz"] * 1e6),
-        "tail_a": printed["tail_ua"] * 1e-6,
+        "tau1": 1 / (2 * math.pi * figures["crossover2_mhz"] * 1e6),
+        "tail_a": figures["tail_ua"] * 1e-6,
     }
 
 
@@ -144,13 +133,11 @@ def ota2_figures(log):
 
 def block_decks(header, netlist):
     swings = " ".join(f"{swing:g}" for swing in GAIN_SWINGS)
-    # Of the loop-gain runs only phase 2's is kept, for OTA1's time constant, and OTA2 needs
-    # its gain alone. The margins are the ota1 and ota2 benches' own rows.
+    # OTA1's time constant comes from its phase-2 window, and OTA2 needs its gain alone. The
+    # margins are the ota1 and ota2 benches' own rows.
     return {
         "ota1": deck("benches/ota1.sp", header, netlist, replace=[
-            ("let index = 0\nwhile index < 4", "let index = 1\nwhile index < 2"),
             ("set swings = ( -0.41 -0.328 -0.246 -0.164 -0.082 0.001 0.082 0.164 0.246 0.328 0.41 )", f"set swings = ( {swings} )"),
-            ("set swing_count = 11", f"set swing_count = {len(GAIN_SWINGS)}"),
         ]),
         "ota2": deck("benches/ota2.sp", header, netlist, replace=[("while $index le 4", "while $index le 0")],
                      until='echo "gain_min_db'),

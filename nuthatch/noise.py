@@ -6,7 +6,8 @@ bench sums four terms, each referred to the differential input of the modulator:
     first stage kT/C      4 kT / Cs1, white, in-band share of the Nyquist band
     second stage kT/C     4 kT (1/Cs2 + Cdac/Cs2^2), shaped by (1 - z^-1)/a1
     OTA1 in band          .noise density at its own input, gain 1, integrated over the band
-    OTA1 sampled white    its closed-loop output noise over all frequencies, folded into the band
+    OTA1 sampled white    its closed-loop noise at the summing nodes, which Cs1's charge carries at
+                          the end of phase 2, over all frequencies, folded into the band
 
 Each kT/C term counts two sides and two phases. The noise of OTA2 and the comparator is shaped
 by the first integrator and is left out.
@@ -95,10 +96,10 @@ def ota_inband(frequency, input_density):
 
 
 def ota_sampled_white(frequency, output_density):
-    """OTA1's closed-loop output noise over the whole spectrum, folded into the band, in V^2."""
+    """OTA1's closed-loop noise over the whole spectrum, folded into the band, in V^2."""
     frequency, output_density = _checked_spectrum(frequency, output_density)
     if output_density[-1] > 0.01 * output_density.max():
-        raise WaveError("closed-loop output noise has not rolled off at the top of the spectrum")
+        raise WaveError("closed-loop noise has not rolled off at the top of the spectrum")
     total = integrate_power(frequency, output_density, frequency[0], frequency[-1])
     return total * band_share()
 

@@ -8,15 +8,17 @@ from nuthatch.waves import WaveError
 FULL_SCALE = 0.8
 
 
-def ota1_log(gains, crossover_mhz=3.2, tail_ua=12.0, swings=blocks.GAIN_SWINGS):
-    lines = [f"swing {swing:g} V: gain {gain} dB, tail margin 0.16 V" for swing, gain in zip(swings, gains)]
-    lines += [f"crossover2_mhz = {crossover_mhz}", f"tail_ua = {tail_ua}"]
-    return "\n".join(lines) + "\n"
+def ota1_run(monkeypatch, gains, levels=None, crossover_mhz=3.2, tail_ua=12.0, swings=blocks.GAIN_SWINGS):
+    """Stand in for the ota1 run's figures, gains at the given single-ended output levels."""
+    levels = swings if levels is None else levels
+    points = [(swing, level, gain, 0.16, tail_ua * 1e-6) for swing, level, gain in zip(swings, levels, gains)]
+    figures = {"points": points, "crossover2_mhz": crossover_mhz, "tail_ua": tail_ua}
+    monkeypatch.setattr(blocks.heldloop, "ota1_figures", lambda log, swings: figures)
 
 
-def test_ota1_curve_and_time_constant():
-    gains = [80.0] * len(blocks.GAIN_SWINGS)
-    found = blocks.ota1_figures(ota1_log(gains))
+def test_ota1_curve_and_time_constant(monkeypatch):
+    ota1_run(monkeypatch, [80.0] * len(blocks.GAIN_SWINGS))
+    found = blocks.ota1_figures("")
     assert found["curve"][0] == (pytest.approx(-1.5), 80.0)
     assert found["curve"][-1] == (pytest.approx(1.5), 80.0)
     assert found["tau1"] == pytest.approx(1 / (2 * math.pi * 3.2e6))
@@ -25,26 +27,28 @@ def test_ota1_curve_and_time_constant():
     assert found["swing1"] == pytest.approx(1.5)
 
 
-def test_ota1_clips_at_the_nearer_collapse_in_both_orders():
+def test_ota1_curve_follows_the_output_level_reached(monkeypatch):
+    levels = [swing * 1.01 for swing in blocks.GAIN_SWINGS]
+    ota1_run(monkeypatch, [80.0] * len(blocks.GAIN_SWINGS), levels=levels)
+    assert blocks.ota1_figures("")["curve"][-1][0] == pytest.approx(1.515)
+
+
+def test_ota1_clips_at_the_nearer_collapse_in_both_orders(monkeypatch):
     # gain below 30 dB from +0.5 V single-ended (u1 = 1.25) on one side only
     high = [80.0] * 11 + [20.0, 10.0]
-    assert blocks.ota1_figures(ota1_log(high))["swing1"] == pytest.approx(1.25)
-    low = list(reversed(high))
-    assert blocks.ota1_figures(ota1_log(low))["swing1"] == pytest.approx(1.25)
-    both = [10.0, 20.0, 25.0] + [80.0] * 8 + [20.0, 10.0]
-    assert blocks.ota1_figures(ota1_log(both))["swing1"] == pytest.approx(1.0)
+    ota1_run(monkeypatch, high)
+    assert blocks.ota1_figures("")["swing1"] == pytest.approx(1.25)
+    ota1_run(monkeypatch, list(reversed(high)))
+    assert blocks.ota1_figures("")["swing1"] == pytest.approx(1.25)
+    ota1_run(monkeypatch, [10.0, 20.0, 25.0] + [80.0] * 8 + [20.0, 10.0])
+    assert blocks.ota1_figures("")["swing1"] == pytest.approx(1.0)
 
 
-def test_ota1_missing_or_garbled_figures_fail():
-    gains = [80.0] * len(blocks.GAIN_SWINGS)
+def test_ota1_missing_or_garbled_run_fails():
     with pytest.raises(WaveError):
-        blocks.ota1_figures(ota1_log(gains[:-1], swings=blocks.GAIN_SWINGS[:-1]))
+        blocks.ota1_figures("")
     with pytest.raises(WaveError):
-        blocks.ota1_figures(ota1_log(gains).replace("crossover2_mhz = 3.2\n", ""))
-    with pytest.raises(WaveError):
-        blocks.ota1_figures(ota1_log(gains, crossover_mhz=0))
-    with pytest.raises(WaveError):
-        blocks.ota1_figures(ota1_log([80.0] * 12 + ["nan"]))
+        blocks.ota1_figures("clocked ota1 0.899 0.899\nheld window phase2 1e-6 2e-6 3e-6\nheld table\nheld table end\n")
 
 
 def unit_log(units12=0.125, even12=0.001, unit3=0.0625, imbalance=(-0.04, -0.001, 0.002, 0.042), a2=0.25, drop=None):
