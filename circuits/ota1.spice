@@ -23,8 +23,24 @@ xm2 o1p sumn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.5
 * W/L = 6.5 keeps the loads out of triode at ff_hot.
 xm3 o1n pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xm4 o1p pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcm pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inverting mirror, six units of 2 uA
+* The loads' 208 um2 of gate sit on pcm. With one unit the diode put that pole near 3 MHz,
+* beside the common-mode crossover, and the common-mode loop had 42 deg of margin at tt. Six
+* units raise the pole about fourfold and load ctrl with more gate, which lowers the
+* crossover (doc/notes/ota1-cm-loop-margin.md).
+xmcd1 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcd2 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcd3 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcd4 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcd5 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcd6 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcm1 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcm2 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcm3 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcm4 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcm5 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcm6 pcm ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up sinks
 * In reset the outputs hold the inputs, so outputs low, pair off and o1 high is a latched
@@ -52,8 +68,11 @@ xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * CMFB refresh capacitors, on vcm and ibias in phase 1, across the sense capacitors in phase 2
-xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 9 x 9 um, so that each refresh still moves about a quarter of the common-mode error with the
+* mirror's larger gate on ctrl. With four units and 5 x 5 um the output common mode still
+* moved 14 mV from cycle 6 to cycle 8 of the clocked run.
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xs1tp rtp vcm p1 p1b vdd vss ota1_switch
 xs1tn rtn vcm p1 p1b vdd vss ota1_switch
 xs1bp rbp ibias p1 p1b vdd vss ota1_switch
