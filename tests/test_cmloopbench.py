@@ -106,3 +106,15 @@ def test_missing_phase_or_unsettled_state_fails(twopole_log):
         cmloopbench.figures(cmloop_log(twopole_log, windows=("phase1", "phase2", "reset1")))
     with pytest.raises(WaveError):
         cmloopbench.figures(cmloop_log(twopole_log).replace("clocked ota2 0.9100 0.9101", "clocked ota2 0.880 0.890"))
+
+
+def test_decks_hold_their_phases_where_the_injections_are():
+    # benches/held.inc sets the held configurations; both decks name the same windows
+    root = Path(__file__).parent.parent
+    for deck in ("benches/ota1.sp", "benches/cmloop.sp"):
+        found = heldloop.windows((root / deck).read_text().replace('echo "', "").replace('"', ""))
+        steps = [found[name][0] for name in ("phase1", "phase2", "reset2", "reset1")]
+        pulses = [found[name][1] for name in ("phase1", "phase2", "reset2", "reset1")]
+        assert steps == pytest.approx(list(cmloopbench.STEPS))
+        assert pulses == pytest.approx([step + cmloopbench.PULSE_DELAY for step in cmloopbench.STEPS])
+    assert "foreach start 18.0e-6 21.4e-6 24.8e-6 28.2e-6" in (root / "benches/ota1.sp").read_text()
