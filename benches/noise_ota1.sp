@@ -8,7 +8,8 @@ noise_ota1: first OTA held in phase 2 of the clocked first integrator, noise ref
 * Such a transient starts the transistors' charges from zero, which moves charge onto the
 * control node, so noisebench moves the control node's start until the held output common
 * mode is the clocked one again. With reset in place of phase 2 the circuit latches low on
-* the way (doc/notes/noise-held-operating-point.md).
+* the way (doc/notes/noise-held-operating-point.md). Of the noise across Cs1's top plates,
+* noisebench keeps the share of OTA1's own devices, since the kT/C terms count the switches.
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/benches/held.inc

@@ -7,6 +7,7 @@ for OTA1's .noise in phase 2 held after the clocked run (see that deck), and pri
 and inband_uvrms. Any simulation or table that fails ends it with an error.
 """
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -53,18 +54,60 @@ def capacitances(sizes, header, folder):
 
 CLOCKED_MARK = "*** clocked run"
 HELD_MARK = "*** held run"
-# The noise that phase 2 leaves in Cs1's charge is the summing nodes' (the virtual ground's),
-# not the outputs', which in this held phase carry it times 1/beta.
-NOISE_LINES = """noise v(sump, sumn) vnoise dec 20 1 10g
+# The noise that phase 2 leaves in Cs1's charge is the one across Cs1, which OTA1 reaches
+# through the top plates (the summing nodes behind the phase 2 switches), while the DAC's
+# switches hold the bottom plates. The summary point makes ngspice keep each device's share,
+# so that OTA1's own can be told from the switches', which the kT/C terms already count.
+NOISE_LINES = """noise v(xsc1.topp, xsc1.topn) vnoise dec 20 1 10g 1
 setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata ota1_noise.txt inoise_spectrum onoise_spectrum"""
-# the control node's start is moved by this much to find how the held common mode follows it
-PROBE_SHIFT = 0.05
+set filetype = binary
+write ota1_noise.raw"""
+OWN_GENERATOR = re.compile(r"^onoise[._][a-z]+\.xota1\.")
+# The held output common mode falls by about this much per volt of the control node's start on
+# the way to the clocked level, and far more steeply across the last few millivolts of start.
+TYPICAL_SLOPE = -0.45
 # the held output common mode must come back within this of the clocked one
 CM_MATCH = 2e-3
-CORRECTIONS = 3
+SEARCH_STEPS = 14
+LARGEST_SHIFT = 1.5
+
+
+def start_shift(miss, steps=SEARCH_STEPS, largest=LARGEST_SHIFT, tolerance=CM_MATCH):
+    """Shift of the control node's start at which miss(shift, step) crosses zero.
+
+    miss falls with the shift. A bracket is found by steps of the typical slope, then closed by
+    regula falsi with the Illinois halving, which also copes with the latched state beyond the
+    bracket's far end (a large negative miss).
+    """
+    low, low_miss = 0.0, miss(0.0, 0)
+    if abs(low_miss) <= tolerance:
+        return 0.0
+    step = 1
+    high = low - low_miss / TYPICAL_SLOPE
+    high_miss = miss(high, step)
+    while high_miss * low_miss > 0:
+        if abs(high_miss) <= tolerance:
+            return high
+        step += 1
+        if step >= steps or abs(high) > largest:
+            raise WaveError(f"no start of the control node up to {high:+.3f} V brings the held common mode back")
+        low, low_miss = high, high_miss
+        high = high - high_miss / TYPICAL_SLOPE
+        high_miss = miss(high, step)
+    if abs(high_miss) <= tolerance:
+        return high
+    while step < steps:
+        step += 1
+        shift = high - high_miss * (high - low) / (high_miss - low_miss)
+        found = miss(shift, step)
+        if abs(found) <= tolerance:
+            return shift
+        if found * high_miss < 0:
+            low, low_miss = high, high_miss
+        else:
+            low_miss /= 2
+        high, high_miss = shift, found
+    raise WaveError(f"the held common mode did not come within {1e3 * tolerance:g} mV of the clocked one in {steps} runs")
 
 
 def deck_parts(header, netlist):
@@ -113,6 +156,47 @@ def raw_levels(path):
     return levels
 
 
+def binary_raw(path):
+    """{vector: values} of a binary rawfile of one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path.name}: no such rawfile")
+    data = path.read_bytes()
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise WaveError(f"{path.name} is not a binary rawfile")
+    header = data[:at].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        flags = next(line for line in header if line.startswith("Flags:"))
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise WaveError(f"{path.name} has a garbled header") from None
+    if "complex" in flags:
+        raise WaveError(f"{path.name} holds a complex plot")
+    names = [line.split()[1] for line in header[start:start + count] if len(line.split()) >= 3]
+    values = np.frombuffer(data[at + len(marker):], dtype="<f8")
+    if points < 2 or len(names) != count or values.size != count * points:
+        raise WaveError(f"{path.name} holds {values.size} numbers, not {points} points of {count}")
+    return dict(zip(names, values.reshape(points, count).T))
+
+
+def own_density(vectors):
+    """OTA1's own output noise density: the root sum of squares of its devices' totals.
+
+    Each device's total comes with its generators' shares, named as the total with a suffix,
+    so a total is a name that extends no other name.
+    """
+    names = [name for name in vectors if OWN_GENERATOR.match(name)]
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)]
+    if not totals:
+        raise WaveError("the noise run kept no share of any OTA1 device")
+    return np.sqrt(sum(np.asarray(vectors[name]) ** 2 for name in totals))
+
+
 def initial_conditions(levels):
     return "\n".join(f".ic v({name})={value:.10g}" for name, value in sorted(levels.items()))
 
@@ -133,33 +217,34 @@ def ota_spectrum(header, netlist, folder):
     if "xota1.ctrl" not in levels:
         raise WaveError("the clocked run wrote no level of OTA1's control node")
 
-    # held runs: the control node's start that gives the clocked output common mode back,
-    # by secant steps from the clocked level and a probe above it
-    starts = [levels["xota1.ctrl"], levels["xota1.ctrl"] + PROBE_SHIFT]
-    reached = []
-    for index, start in enumerate(starts):
-        _, point = held_run(circuit, held, dict(levels, **{"xota1.ctrl": start}), folder, f"noise_held_{index}")
-        reached.append(point["outcm"])
-    for _ in range(CORRECTIONS):
-        slope = (reached[-1] - reached[-2]) / (starts[-1] - starts[-2])
-        if not slope < -0.2:
-            raise WaveError(f"the held common mode moves {slope:.3f} V per volt of the control node's start, not against it")
-        starts.append(starts[-1] + (target - reached[-1]) / slope)
-        _, point = held_run(circuit, held, dict(levels, **{"xota1.ctrl": starts[-1]}), folder, "noise_ota1", noise_run=True)
-        reached.append(point["outcm"])
-        if abs(point["outcm"] - target) <= CM_MATCH:
-            break
-    else:
+    # held runs: the control node's start that gives the clocked output common mode back
+    def miss(shift, name, noise_run=False):
+        _, point = held_run(circuit, held, dict(levels, **{"xota1.ctrl": levels["xota1.ctrl"] + shift}),
+                            folder, name, noise_run)
+        return point["outcm"] - target, point
+
+    shift = start_shift(lambda shift, step: miss(shift, f"noise_held_{step}")[0])
+    found, point = miss(shift, "noise_ota1", noise_run=True)
+    if abs(found) > CM_MATCH:
         raise WaveError(f"the held output common mode is {point['outcm']:.4f} V against {target:.4f} V clocked")
     if abs(point["outcm"] - VCM) > 0.05 or abs(point["outdiff"]) > 0.01:
         raise WaveError(f"OTA1 operating point is off: common mode {point['outcm']:.4f} V, difference {point['outdiff']:.4f} V")
-    path = folder / "ota1_noise.txt"
-    if not path.is_file():
-        raise WaveError("the OTA1 noise deck wrote no ota1_noise.txt")
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape[1] != 3:
-        raise WaveError("ota1_noise.txt needs three columns: frequency, input and output noise")
-    return table[:, 0], table[:, 1], table[:, 2]
+    return own_spectrum(binary_raw(folder / "ota1_noise.raw"))
+
+
+def own_spectrum(vectors):
+    """Frequency and OTA1's own noise density, referred at its input and at the summing nodes."""
+    try:
+        frequency, total_input, total_output = (np.asarray(vectors[name]) for name in
+                                                ("frequency", "inoise_spectrum", "onoise_spectrum"))
+    except KeyError as missing:
+        raise WaveError(f"the noise run wrote no {missing.args[0]}") from None
+    if np.any(total_input <= 0) or np.any(total_output <= 0):
+        raise WaveError("the noise run gave a density that is not positive")
+    output = own_density(vectors)
+    if np.any(output > total_output * (1 + 1e-6)):
+        raise WaveError("OTA1's share of the noise exceeds the whole")
+    return frequency, output * total_input / total_output, output
 
 
 def estimate(header, netlist_path, folder, celsius):
