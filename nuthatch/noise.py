@@ -6,8 +6,8 @@ bench sums four terms, each referred to the differential input of the modulator:
     first stage kT/C      4 kT / Cs1, white, in-band share of the Nyquist band
     second stage kT/C     4 kT (1/Cs2 + Cdac/Cs2^2), shaped by (1 - z^-1)/a1
     OTA1 in band          .noise density at its own input, gain 1, integrated over the band
-    OTA1 sampled white    its closed-loop noise at the summing nodes, which Cs1's charge carries at
-                          the end of phase 2, over all frequencies, folded into the band
+    OTA1 sampled white    its own devices' closed-loop noise across Cs1, which Cs1's charge
+                          carries at the end of phase 2, over all frequencies, folded into the band
 
 Each kT/C term counts two sides and two phases. The noise of OTA2 and the comparator is shaped
 by the first integrator and is left out.
