@@ -14,12 +14,15 @@
 * the step to about 0.27 %. The schematic alone reads the larger step.
 
 * bridge, every level reset to vcm in phase 1
-* The reset PMOS are standard devices. bridge3 rises to within 60 mV of the supply at the
-* largest code, and an lvt PMOS leaked 70 mV of it away in phase 2 at fs, 85 C and 1.62 V.
+* At ss, -40 C and 1.62 V a standard PMOS is off at vcm and a 0.42 um lvt NMOS measures
+* 2.8 MOhm, far too slow for a phase. bridge1 and bridge2 stay within about 0.1 V of vcm, so
+* their reset PMOS are lvt devices (69 kOhm there). bridge3 rises to within 60 mV of the supply
+* at the largest code, where an lvt PMOS leaked 70 mV of it away in phase 2 at fs, 85 C and
+* 1.62 V, so its PMOS stays standard and a 4 um lvt NMOS (50 kOhm) resets it.
 XCB1 top bridge1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS1_1 bridge1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB1N bridge1 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1P bridge1 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XCB2 bridge1 bridge2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_1 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -27,11 +30,11 @@ XCS2_2 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_3 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2_4 bridge2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMB2N bridge2 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P bridge2 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XCB3 bridge2 bridge3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS3_1 bridge3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMB3N bridge3 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3N bridge3 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3P bridge3 p1b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half step, vcm to vrefp

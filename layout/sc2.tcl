@@ -368,8 +368,8 @@ proc trim {side x0} {
         lappend logicp [list ${p}MG${k}PB pfet_01v8 0.84 0.15 pick${k}b m$k vdd]
     }
     set switchp [list \
-        [list ${p}MB1P pfet_01v8 0.42 0.35 vcm p1b bridge1] \
-        [list ${p}MB2P pfet_01v8 0.42 0.35 vcm p1b bridge2] \
+        [list ${p}MB1P pfet_01v8_lvt 0.42 0.35 vcm p1b bridge1] \
+        [list ${p}MB2P pfet_01v8_lvt 0.42 0.35 vcm p1b bridge2] \
         [list ${p}MB3P pfet_01v8 0.42 0.35 vcm p1b bridge3] \
         skip \
         [list ${p}MHX pfet_01v8_lvt 0.42 0.35 vrefp drive hx] \
@@ -380,7 +380,7 @@ proc trim {side x0} {
     set switchn [list \
         [list ${p}MB1N nfet_01v8_lvt 0.42 0.15 vcm p1 bridge1] \
         [list ${p}MB2N nfet_01v8_lvt 0.42 0.15 vcm p1 bridge2] \
-        [list ${p}MB3N nfet_01v8_lvt 0.42 0.15 vcm p1 bridge3] \
+        [list ${p}MB3N nfet_01v8_lvt 4 0.15 vcm p1 bridge3] \
         [list ${p}MHRN nfet_01v8_lvt 0.42 0.15 half rest vcm] \
         [list ${p}MHSN nfet_01v8_lvt 0.42 0.15 vcm selb half]]
     foreach k {0 1 2 3} {
