@@ -111,17 +111,20 @@ proc row {x step base side specs} {
 }
 
 # A channel of buses from y up, one slot a list of nets that share it side by side. A net marked
-# with = is a shield and runs the whole width of its block. Stubs waiting below are landed at
-# once; those of the row above are landed by land.
+# with = is a shield and runs the whole width of its block. A net marked with ~ reaches as far
+# into the far field as into its own, so that it crosses the tracks of both sides alike. Stubs
+# waiting below are landed at once; those of the row above are landed by land.
 proc channel {name block y slots} {
-    global bus busx channels pitch shield
+    global bus busx channels pitch shield balance
     set mapped {}
     foreach slot $slots {
         set names {}
         foreach item $slot {
             set full [string match =* $item]
-            set item [net [string trimleft $item =]]
+            set both [string match ~* $item]
+            set item [net [string trimleft $item =~]]
             set shield($name,$item) $full
+            set balance($name,$item) $both
             set bus($name,$item) $y
             set busx($name,$item) {}
             lappend names $item
@@ -499,9 +502,14 @@ proc main {x0} {
     # P and N nets of a pair share a slot, each reaching its own side's field. rest and restb
     # lie between p1 and p1b, which run the whole width as they do, so the stubs and tracks of
     # topp and topn that cross them see the same neighbours on both sides.
+    # The DAC gate lines swing the whole supply in phase 2, one way for each sign, and they cross
+    # the top plate and summing node tracks and stubs on their way to the field. Each of them runs
+    # over both halves and into both fields, so that it reaches the P and N side alike and its
+    # charge is common mode. Where each crossed only its own side, 0.13 to 0.16 fF a crossing
+    # took 1.2 % from unit 3's weight and half that from units 1 and 2.
     set switchslots {{inp inn} {samp samn} {dac12p dac12n} {dac3p dac3n} vrefn {outp outn} vrefp
                      {topp topn} vcm {sump sumn} =vss p2 p2b p1 rest restb p1b p1d p1db p2d p2db
-                     rst rstb {up12 un12} {dp12 dn12} {up3 un3} {dp3 dn3}}
+                     rst rstb ~up12 ~un12 ~dp12 ~dn12 ~up3 ~un3 ~dp3 ~dn3}
     return [block main $x0 $logicn $logicp $logicslots $switchp $switchn $switchslots \
                 [list $mainkinds $mainrows $mainslots 1]]
 }
@@ -542,6 +550,25 @@ foreach {inner mainfield net} {innerp mainp topp innern mainn topn} {
     }
 }
 
+# The point of the far field of a block that lies as many tracks from the block as the net's own
+# track in the near field
+proc mirror {block net} {
+    global blocks fields track
+    lassign [lrange [lsearch -inline -index 0 $blocks $block] 1 2] left right
+    set names [dict get $fields $left]
+    set index [lsearch $names $net]
+    if {$index >= 0} {
+        set rank [expr {[llength $names] - 1 - $index}]
+        return $track($right,[lindex [dict get $fields $right] $rank])
+    }
+    set index [lsearch [dict get $fields $right] $net]
+    if {$index < 0} {
+        error "net $net has no track beside block $block"
+    }
+    set names [dict get $fields $left]
+    return $track($left,[lindex $names [expr {[llength $names] - 1 - $index}]])
+}
+
 # Buses, each from its stubs to the tracks of its block's fields
 foreach item $channels {
     lassign $item name block slots
@@ -564,6 +591,9 @@ foreach item $channels {
                     via2 $track($field,$net) $y
                     lappend tracky($field,$net) $y
                 }
+            }
+            if {$balance($name,$net)} {
+                lappend xs [mirror $block $net]
             }
             if {[llength $xs] == 0} {
                 error "bus $net of channel $name reaches nothing"
