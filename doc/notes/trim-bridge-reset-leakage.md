@@ -11,8 +11,14 @@ by only 60 mV of gate drive, and at fast PMOS and 85 C its threshold is low enou
 conducted: bridge3 fell from 1.561 to 1.490 V over phase 2, and that charge never reached the top
 plate.
 
-The three bridge resets now use standard-threshold PMOS (same size). The lvt NMOS beside each
-still resets the net to vcm in phase 1 at ss_cold, where the standard PMOS barely turns on. With
-the change, fs_hot reads a least step of 0.272 % and a range of ±4.24 %, and ff_hot_low 0.273 %
-and ±4.24 %; tt and ss_cold are unchanged at 0.276 and 0.278 % (signoff sim
-crossings/crossings.toml trimcharge, schematic, runs/crossings-trimcharge-2026-12-23.txt).
+The three bridge resets now use standard-threshold PMOS (same size). With the change, fs_hot
+reads a least step of 0.272 % and a range of ±4.24 %, and ff_hot_low 0.273 % and ±4.24 %; tt
+and ss_cold are unchanged at 0.276 and 0.278 % (signoff sim crossings/crossings.toml
+trimcharge, schematic, runs/crossings-trimcharge-2026-12-23.txt).
+
+## Later
+
+The lvt NMOS beside each standard PMOS did not reset the bridge within a phase at ss_cold, where
+it measures 2.8 MOhm at vcm, and bridge3 ended phase 1 up to 60 mV below vcm. bridge1 and
+bridge2, which never come near the supply, now have lvt PMOS again, and bridge3 keeps its
+standard PMOS beside a 4 um lvt NMOS (trim-bridge-reset-ss-cold.md).
