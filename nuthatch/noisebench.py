@@ -207,6 +207,21 @@ def held_run(circuit, held, levels, folder, name, noise_run=False):
     return log, noise.printed_values(log, ["outcm", "outdiff"])
 
 
+# The held point must be OTA1 in its linear range, not latched or railed, whose outputs sit
+# hundreds of millivolts from vcm. The difference is what nine clocked cycles integrated: the
+# input is at vcm and the DAC alternates, so it is OTA1's offset and the switches' charge summed
+# over the cycles. One tt mismatch sample reached 10.1 mV. In the modulator u1 swings 0.6 V
+# differential, over which OTA1's noise barely moves, so 0.1 V still marks a normal point.
+CM_WINDOW = 0.05
+DIFF_WINDOW = 0.1
+
+
+def check_point(point):
+    """Fail unless the held point's output common mode and difference are those of a working OTA1."""
+    if abs(point["outcm"] - VCM) > CM_WINDOW or abs(point["outdiff"]) > DIFF_WINDOW:
+        raise WaveError(f"OTA1 operating point is off: common mode {point['outcm']:.4f} V, difference {point['outdiff']:.4f} V")
+
+
 def ota_spectrum(header, netlist, folder):
     circuit, clocked, held = deck_parts(header, netlist)
 
@@ -227,8 +242,7 @@ def ota_spectrum(header, netlist, folder):
     found, point = miss(shift, "noise_ota1", noise_run=True)
     if abs(found) > CM_MATCH:
         raise WaveError(f"the held output common mode is {point['outcm']:.4f} V against {target:.4f} V clocked")
-    if abs(point["outcm"] - VCM) > 0.05 or abs(point["outdiff"]) > 0.01:
-        raise WaveError(f"OTA1 operating point is off: common mode {point['outcm']:.4f} V, difference {point['outdiff']:.4f} V")
+    check_point(point)
     return own_spectrum(binary_raw(folder / "ota1_noise.raw"))
 
 

@@ -161,3 +161,18 @@ def test_binary_raw_refuses_a_short_garbled_or_complex_file(tmp_path):
         noisebench.binary_raw(path)
     with pytest.raises(WaveError):
         noisebench.binary_raw(tmp_path / "missing.raw")
+
+
+def test_held_point_window():
+    # a mismatch sample's offset, integrated over the clocked cycles, passes in either sign
+    for difference in (0.0101, -0.0101, 0.09, -0.09):
+        noisebench.check_point({"outcm": 0.9044, "outdiff": difference})
+    # a latched or railed OTA1 fails, on either output quantity and in either direction
+    for point in ({"outcm": 0.9, "outdiff": 0.2}, {"outcm": 0.9, "outdiff": -0.2},
+                  {"outcm": 0.96, "outdiff": 0.0}, {"outcm": 0.84, "outdiff": 0.0},
+                  {"outcm": 0.3, "outdiff": 1.2}):
+        with pytest.raises(WaveError):
+            noisebench.check_point(point)
+    # a missing quantity fails too
+    with pytest.raises(KeyError):
+        noisebench.check_point({"outcm": 0.9})
