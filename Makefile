@@ -36,7 +36,7 @@ tone: build/sac_ctrl.so
 	mkdir -p runs
 	( $(SIM) tone --corner tt --samples 0; echo "exit status $$?" ) 2>&1 | tee runs/tone-tt-$(DATE)-2048.txt
 	$(PYTHON) -m nuthatch.plot spectrum build/signoff/nuthatch.sim.tone/spec/tone/tt/samples.txt \
-		runs/tone-tt-$(DATE)-2048.png "nuthatch-sdm schematic, tt, -3 dBFS 1220.7 Hz, 2048 cycles" 1.8 2048
+		runs/tone-tt-$(DATE)-2048.png "nuthatch-sdm, ota2 and sc2 extracted, tt, -3 dBFS 1220.7 Hz, 2048 cycles" 1.8 2048
 
 # the datasheet's model curves at tt, from a model bench run's block figures; recorded under runs/
 model-curves:

@@ -101,6 +101,10 @@ def tone(table, args, vdd):
     found = spectrum.analyse(bits, 1 / args.period, args.tone_bin)
     print(f"sndr_db = {found['sndr_db']:.2f}")
     print(f"signal_dbfs = {found['signal_dbfs']:.2f}")
+    print(f"band_low_bin = {found['band_bins'][0]}")
+    print(f"band_high_bin = {found['band_bins'][1]}")
+    print(f"band_low_hz = {found['band_hz'][0]:.1f}")
+    print(f"band_high_hz = {found['band_hz'][1]:.1f}")
     for order, level in sorted(found["harmonics_dbc"].items()):
         print(f"hd{order}_dbc = {level:.2f}")
     print(f"u1_peak_fs = {np.abs(u1).max():.4f}")

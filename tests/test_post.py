@@ -193,3 +193,20 @@ def test_overload_counts_wrong_decisions_after_the_overload_only(tmp_path, capsy
 def test_overload_needs_the_whole_run(tmp_path):
     write_table(tmp_path, [(OVERLOAD[:40], 40)])
     assert post.main(["overload", "--count", "40", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_tone_prints_the_band_it_used(tmp_path, capsys):
+    # 2048 cycles at 500 kHz: 300 Hz is nearest bin 1.2, so bin 2, and 3.4 kHz bin 13.9, so bin 14
+    count, tone_bin, settle = 2048, 5, 8
+    cycles = np.arange(settle + count + 1)
+    level = 0.7 * np.sin(2 * np.pi * tone_bin * (cycles - settle - 1) / count)
+    write_table(tmp_path, [(level, settle + count + 1)])
+    assert post.main(["tone", "--dir", str(tmp_path), "--vdd", "1.8", "--settle", str(settle),
+                      "--count", str(count), "--tone-bin", str(tone_bin)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["band_low_bin"], found["band_high_bin"]) == (2, 14)
+    assert found["band_low_hz"] == pytest.approx(488.3, abs=0.1)
+    assert found["band_high_hz"] == pytest.approx(3417.97, abs=0.1)
+    assert found["signal_dbfs"] == pytest.approx(20 * np.log10(0.7), abs=0.3)
+    assert found["sndr_db"] > 50
+    assert found["wrong_decisions"] == 0

@@ -57,3 +57,20 @@ cycle. With it the tt dcmean run had no flipped bit in its 162 cycles, a bitstre
 0.5 and step errors of 0.002 % and 0.010 % of full scale, at about twice the run time. Without it
 the same deck gave step errors of 4 % to 11 %. A 10 ns limit on the time step (two flips left) and
 Gear integration (more flips than trapezoidal) were tried and did not serve.
+
+## A flip across the strobe fall in a mismatch sample
+
+A later CI run gave 3 wrong decisions and a loop step error of 3.78 % in dcmean's mismatch sample
+4 at tt, on cycles 63, 85 and 111. In each the bit changed 16 ns into the next cycle, at the
+strobe fall, after a clean decision (on +63 mV in cycle 63). A rerun of the same deck to 131 us
+with the comparator's nodes saved (ngspice with signoff's .spiceinit and one thread, 2026-12-25)
+showed it in one step of 0.6 ns that spanned the whole strobe fall: q went from 1.8 V to 0.14 V
+and qb from 0 to 1.39 V while set fell from 1.8 V to 0.11 V and reset stayed within 1 mV of
+ground, so the NOR latch was left with both inputs low and landed in its other state. No
+physical path does that. The precharge ticks of 2 ns allow such a step.
+
+Closing the decision window only once the StrongARM had resolved, as well as 2.5 ns after the
+strobe rise, did not change it: the same rerun flipped at the same point. The fine ticks of
+0.1 ns now also run from the rise of the clock generator's open1, which starts the strobe's
+fall, until 1 ns after the strobe has fallen (benches/chip.inc). The same rerun then kept every
+bit (see the CI record for the whole set).
