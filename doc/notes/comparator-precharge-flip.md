@@ -74,3 +74,15 @@ strobe rise, did not change it: the same rerun flipped at the same point. The fi
 0.1 ns now also run from the rise of the clock generator's open1, which starts the strobe's
 fall, until 1 ns after the strobe has fallen (benches/chip.inc). The same rerun then kept every
 bit (see the CI record for the whole set).
+
+## A flip of the latched StrongARM in the start-up
+
+With the strobe-fall ticks in place, the dcmean run at ss_cold gave one wrong decision, in cycle 2:
+a clean decision on -102 mV at 5.0 us turned into a +1 at 5.35 us, in phase 2 with the strobe
+high. A rerun to 6 us with the comparator's nodes saved showed one step of 32 ns (5.319 to
+5.351 us) over which u2 swung from -30 to +78 mV in the start-up transient and la, lb, q and qb
+all changed state, with the tail on and la's only pull-down off. No device can do that in a
+latched StrongARM. The phase-edge ticks (every 4 ns) now also run through the first 12 us after
+the supply is up (benches/chip.inc). Reruns of the dcmean deck to 30 us at ss_cold, tt, ff_hot
+and mismatch samples 1 and 4 then gave no wrong decision in cycles 1 to 13 (2026-12-25); the
+window costs about a tenth more CPU on a dcmean run.
