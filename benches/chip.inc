@@ -44,8 +44,8 @@ cfilterwire bit_filter 0 5f
 * the clock edges, so a decision can go against a 40 mV input or flip before the logic reads it.
 * The bench therefore forces time points from digital ticks whose bridges set a breakpoint at
 * every edge, in windows that follow the clock phases at every corner:
-*   every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises (the decision),
-*   and from the rise of the clock generator's open1 until 1 ns after the strobe falls
+*   every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises (the decision)
+*   every 0.25 ns from about 3 ns before the strobe falls until 1 ns after (the precharge's start)
 *   every 2 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
 *   every 4 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
 *   rises (the phase edges, lclk and the DAC switching), and throughout the first 12 us after
@@ -89,22 +89,29 @@ apace_fall_fresh120 pace_fall_late120 pace_fall_fresh120 pace_inverter
 * decision
 apace_decided pace_strobe pace_decided pace_decided
 apace_decision [pace_clock_high pace_decided pace_disarm pace_fall_stale] pace_decision pace_nor
-apace_fine_enable [pace_decision pace_fall] pace_fine_enable pace_or
-apace_fine [pace_fine_enable pace_fine] pace_fine pace_fine
+apace_fine [pace_decision pace_fine] pace_fine pace_fine
 apace_fine_out [pace_fine] [pace_fine_tick] pace_tick
 rpace_fine pace_fine_tick 0 1meg
 .model pace_decided d_buffer rise_delay=2.5n fall_delay=100n
 .model pace_fine d_nand rise_delay=100p fall_delay=100p
 
 * strobe fall
-* The strobe falls about 0.3 ns after the clock generator's open1 rises. A step of half a ns
-* across that edge once let the NOR latch land in its other state with both of its inputs low
-* (doc/notes/comparator-precharge-flip.md), so the fine ticks also run from open1's rise until
-* 1 ns after the strobe has fallen.
-apace_open1 [xdut.xclock.open1] [pace_open1] pace_edge
+* A step of half a ns across the strobe fall let the NOR latch land in its other state with both
+* of its inputs low (doc/notes/comparator-precharge-flip.md), so ticks every 0.25 ns run across
+* that edge, from a few ns before it until 1 ns after it. The window opens, in the clock's high
+* half, when the clock generator's slow RC node for the delayed phase 2 falls below 0.55 of the
+* supply, about 2 ns before its sharpener trips and p2d, open1 and the strobe follow. A trigger
+* on open1 itself came too late: one step could hold open1's rise and the whole strobe fall.
+apace_slow2 [xdut.xclock.slowlate2] [pace_slow2_high] pace_slow_level
+apace_slow2_low pace_slow2_high pace_slow2_low pace_inverter
 apace_strobe_tail pace_strobe pace_strobe_tail pace_strobe_tail
-apace_fall [pace_open1 pace_strobe_tail pace_arm] pace_fall pace_and
+apace_fall [pace_clock_high pace_slow2_low pace_strobe_tail pace_arm] pace_fall pace_and
+apace_falling [pace_fall pace_falling] pace_falling pace_falling
+apace_falling_out [pace_falling] [pace_falling_tick] pace_tick
+rpace_falling pace_falling_tick 0 1meg
+.model pace_slow_level adc_bridge in_low={0.55*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
 .model pace_strobe_tail d_buffer rise_delay=1p fall_delay=1n
+.model pace_falling d_nand rise_delay=250p fall_delay=250p
 
 * precharge
 apace_held pace_strobe pace_held pace_held

@@ -70,10 +70,17 @@ ground, so the NOR latch was left with both inputs low and landed in its other s
 physical path does that. The precharge ticks of 2 ns allow such a step.
 
 Closing the decision window only once the StrongARM had resolved, as well as 2.5 ns after the
-strobe rise, did not change it: the same rerun flipped at the same point. The fine ticks of
-0.1 ns now also run from the rise of the clock generator's open1, which starts the strobe's
-fall, until 1 ns after the strobe has fallen (benches/chip.inc). The same rerun then kept every
-bit (see the CI record for the whole set).
+strobe rise, did not change it: the same rerun flipped at the same point. Fine ticks of 0.1 ns
+from the rise of the clock generator's open1, which starts the strobe's fall, until 1 ns after
+the strobe had fallen kept every bit of the same rerun (64 cycles, commit c28c166).
+
+They were not enough. In the CI run of commit 39a8d20 (runs/ci-2026-12-25-39a8d20.md) the same
+sample flipped again at the strobe fall after cycle 47, whose decision was on -6.2 mV. A rerun
+to 97 us showed one step of 0.6 ns (96.0160 to 96.0166 us) that held open1's whole rise and the
+strobe's whole fall, so the window that open1 was to open came after the flip. The window now
+opens earlier, in the clock's high half, when the slow RC node of the delayed phase 2
+(slowlate2) falls below 0.6 of the supply, a few ns before its sharpener trips and p2d, open1
+and the strobe follow.
 
 ## A flip of the latched StrongARM in the start-up
 
@@ -86,3 +93,8 @@ latched StrongARM. The phase-edge ticks (every 4 ns) now also run through the fi
 the supply is up (benches/chip.inc). Reruns of the dcmean deck to 30 us at ss_cold, tt, ff_hot
 and mismatch samples 1 and 4 then gave no wrong decision in cycles 1 to 13 (2026-12-25); the
 window costs about a tenth more CPU on a dcmean run.
+Ticks every 0.25 ns (a ring of its own) run from there until 1 ns after the strobe has fallen
+(benches/chip.inc). A rerun of that sample's deck to 97 us then kept every bit through cycle 47,
+with 43573 accepted time points against 41203 for the CI's deck (+6 %); the same window at
+0.6 of the supply with 0.1 ns ticks also kept them, at +27 % (2026-12-25). This was checked on
+that one sample's first 48 cycles, not yet in a whole CI run.
