@@ -97,4 +97,7 @@ Ticks every 0.25 ns (a ring of its own) run from there until 1 ns after the stro
 (benches/chip.inc). A rerun of that sample's deck to 97 us then kept every bit through cycle 47,
 with 43573 accepted time points against 41203 for the CI's deck (+6 %); the same window at
 0.6 of the supply with 0.1 ns ticks also kept them, at +27 % (2026-12-25). This was checked on
-that one sample's first 48 cycles, not yet in a whole CI run.
+that one sample's first 48 cycles, and on three more flips of the same CI run, all at a strobe
+fall in the first cycles: dcmean's mismatch sample 7 (cycle 4) and the transfer bench's levels 2
+and 3 (cycle 3). Reruns of those decks to 14 us and 12 us with the new window kept every bit
+(2026-12-25). No whole CI run has yet been made with it.
