@@ -48,8 +48,7 @@ cfilterwire bit_filter 0 5f
 *   every 0.25 ns from about 3 ns before the strobe falls until 1 ns after (the precharge's start)
 *   every 2 ns from the clock's rise until 5 ns after the strobe falls (the precharge)
 *   every 4 ns until 5 ns after p1d rises, and from the clock's fall until 5 ns after p2d
-*   rises (the phase edges, lclk and the DAC switching), and throughout the first 12 us after
-*   the supply is up (the start-up)
+*   rises (the phase edges, lclk and the DAC switching)
 * After each breakpoint ngspice cuts its step to a tenth and then at most doubles it, so a tick
 * every T gives several time points per T, none more than about T/2 apart: at most 1 ns in the
 * precharge window and 2.1 ns over the phase edges (doc/notes/forced-time-point-cost.md).
@@ -122,17 +121,6 @@ rpace_medium pace_medium_tick 0 1meg
 .model pace_held d_buffer rise_delay=1p fall_delay=5n
 .model pace_medium d_nand rise_delay=2n fall_delay=2n
 
-* start-up
-* For 12 us after the supply is up (reset and the first five cycles), u1 and u2 move by hundreds
-* of mV within a phase while the comparator holds its decision. A step of 32 ns across such a
-* move let the latched StrongARM land in its other state at ss_cold (a flip that no device can
-* make, doc/notes/comparator-precharge-flip.md), so the phase-edge ticks run through the whole
-* of those cycles.
-apace_arm_old pace_arm pace_arm_old pace_late12u
-apace_arm_fresh pace_arm_old pace_arm_fresh pace_inverter
-apace_startup [pace_arm pace_arm_fresh] pace_startup pace_and
-.model pace_late12u d_buffer rise_delay=12u fall_delay=1p
-
 * phase edges
 apace_sampled pace_p1d pace_sampled pace_late
 apace_integrated pace_p2d pace_integrated pace_late
@@ -140,7 +128,7 @@ apace_unsampled pace_sampled pace_unsampled pace_inverter
 apace_unintegrated pace_integrated pace_unintegrated pace_inverter
 apace_phase1 [pace_clock_started pace_unsampled pace_arm pace_rise_fresh120] pace_phase1 pace_and
 apace_phase2 [pace_clock_low pace_unintegrated pace_arm pace_fall_fresh120] pace_phase2 pace_and
-apace_edges [pace_phase1 pace_phase2 pace_startup] pace_edges pace_or
+apace_edges [pace_phase1 pace_phase2] pace_edges pace_or
 apace_coarse [pace_edges pace_coarse] pace_coarse pace_coarse
 apace_coarse_out [pace_coarse] [pace_coarse_tick] pace_tick
 rpace_coarse pace_coarse_tick 0 1meg

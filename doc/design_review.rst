@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with behavioural
 loop calculations and no transistor simulation. A second reading of the plan added three cases
 (C1 to C3), the review of the first cut's runs six more (F1 to F6), and drawing the second
-integrator one (L1) and building the model one more (M1). Each row below gives the failing case,
-its severity, the fix or the reason for none,
-and what covers it now.
+integrator one (L1) and building the model one more (M1). The review of the built specification
+added G1 to G12. Each row below gives the failing case, its severity, the fix or the reason for
+none, and what covers it now. Figures of the present design are in the CI record that the
+README names.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +51,10 @@ and what covers it now.
      - The step is coupled into both outputs through equal bench capacitors with the real load
        attached, the jump is printed and held to 100 mV ± 10 %, and the error is taken against an
        identical run without the step.
-     - cmfb1 and cmfb2 benches, rows cmfb1_jump and cmfb2_jump. The planted fault
-       ota2_cmfb_refresh_phase (OTA2's refresh switches on phase 2) fails cmfb2_settle at ss_cold
-       (2.37 mV, schematic, by hand and in the fault's own copy on 2026-12-23).
+     - cmfb1 and cmfb2 benches, rows cmfb1_jump and cmfb2_jump beside cmfb1_settle and
+       cmfb2_settle. The planted fault ota2_cmfb_crossed_complements (the PMOS halves of OTA2's
+       refresh switches on each other's complement line) fails cmfb2_cm_offset. The loops'
+       stability is G1's.
    * - R5
      - In phase 1 OTA2's feedback factor rises from 0.67 to 0.94 while its load falls, so 60 deg in
        phase 2 can be 26 to 51 deg in phase 1, and reset was not measured.
@@ -85,12 +87,10 @@ and what covers it now.
      - serious
      - The typical-corner row is a DC transfer over four levels, the spectrum is `make tone` and
        recorded, and the cycle rate is measured on dcmean first.
-     - transfer_error row at tt. A whole-circuit cycle took about 2.9 s of CPU at tt with the
-       second integrator extracted, and a fifth less since the forced time points were thinned
-       (runs/pacing-cost-2026-12-24.txt). Four CI runs of 2026-12-24 on 8 cores took 29 to 52
-       minutes and 212 to 371 minutes of CPU, the last two with the model, trim and agree
-       benches; all are in the README, and the CI time is listed in signoff/pending. A
-       2048-cycle `make tone` finished in 1.7 hours (runs/tone-tt-2026-12-24-2048.txt).
+     - transfer_error row at tt. The cost of a whole-circuit cycle is in
+       doc/forced-time-points.md and the CI runs' wall and CPU times in the README and
+       doc/ci-history.md; the CI time is listed in signoff/pending (G12). `make tone` is recorded
+       under runs/tone-tt-*.txt.
    * - R9
      - The SAC rule cuts the RMS first-integrator step by 48 % at -3 dBFS against the 50 % stretch
        row.
@@ -120,8 +120,9 @@ and what covers it now.
      - serious
      - The whole-circuit benches replay the debt from the bitstream and compare each integrator's
        step with the loop equations.
-     - Row loop_step_error (dcmean.step_error_pct at most 0.5 % of full scale, every corner), and the
-       planted fault unit3_enable_grounded, which fails it in the CI run of 2026-12-23.
+     - Row loop_step_error (dcmean.step_error_pct at most 0.5 % of full scale, every corner) and
+       the same check on the start-up, power and overload benches. The planted fault
+       unit3_enable_grounded fails power_loop_step_error, which runs at tt alone.
    * - C2
      - A trim that follows sgn3 only changes unit 3's gain and leaves the even error, and a one-sided
        trim capacitor of 0.25 % Cu gives only half the differential step. Both pass search and sweep
@@ -157,8 +158,8 @@ and what covers it now.
      - The trim step followed the MIM corner and the range at ff_hot was ±3.46 %.
      - serious
      - Every capacitor of the bank is the Cu unit behind a three-level bridge, sized for the drawn
-       wiring, and the bridge resets are standard-threshold PMOS
-       (doc/notes/trim-step-follows-mim-corner.md, trim-extracted-coupling.md).
+       wiring (doc/notes/trim-step-follows-mim-corner.md, trim-extracted-coupling.md). The
+       bridge resets were changed again under G3.
      - Row trim_range (the smaller end, at least 3.9 %) beside trim_step_min and trim_step_max,
        on the extracted sc2 at every corner; dac3_imbalance_mismatch over 8 samples.
    * - F3
@@ -179,7 +180,7 @@ and what covers it now.
      - serious
      - KLU, a shorter start-up run and a shorter comparator search. The locked row order starts
        the dcmean runs first, and the transfer bench runs its four levels side by side.
-     - The CI time and CPU total in the README, from a named run.
+     - The CI time and CPU total in the README, from a named run; G12 carries it on.
    * - F6
      - No transistor spectrum existed.
      - serious
@@ -201,3 +202,97 @@ and what covers it now.
      - serious
      - The gain copy gets its own CMFB bisection (doc/notes/ota2-gain-copy-mismatch.md).
      - Row model_sndr_mismatch, whose block runs read 63.4 to 69.3 dB over the 8 samples.
+   * - G1
+     - Neither common-mode loop's stability was shown: the CMFB benches looked at the common mode
+       1 us after a step, and OTA1's load-mirror gate node was a pole near its crossover.
+     - serious
+     - The cmloop bench measures each OTA's common-mode loop with its SC CMFB as built and the
+       real loads, held in phase 1, phase 2 and reset. OTA1 read 41.8 deg at tt; its CMFB mirror
+       is now six 2 uA units and its refresh capacitors 9 x 9 um
+       (doc/notes/ota1-cm-loop-margin.md).
+     - Rows ota1_cm_pm and ota2_cm_pm, at least 60 deg at every corner; tests/test_cmloopbench.py.
+   * - G2
+     - OTA1's bench drove its CMFB control node through an E-source servo and loaded it with
+       100 kOhm in place of the second integrator; the noise deck drove the same node.
+     - serious
+     - The ota1 and noise benches clock both integrators until both CMFBs settle by themselves,
+       stop the clock and hold each phase, so that no node inside the IP is driven and OTA1 sees
+       sc2's sampling network (benches/held.inc, doc/notes/ota1-bench-held-phase.md,
+       noise-held-operating-point.md). The model's block runs take OTA1 from the same bench.
+     - Rows ota1_pm, ota1_gain_swing, ota1_tail_margin, noise_inband and the model rows, rerun in
+       the CI record; tests/test_heldloop.py and tests/test_noisebench.py.
+   * - G3
+     - The trim bridge did not reset within phase 1 at ss_cold (35.9 mV left on the old resets).
+     - serious
+     - lvt transmission gates on bridge1 and bridge2, a 4/0.15 lvt NMOS beside the standard PMOS
+       on bridge3 (doc/notes/trim-bridge-reset-ss-cold.md); the comment and the leakage note
+       corrected.
+     - Row trim_bridge_reset (at most 1 mV at every corner, first cycle after a jump between the
+       end codes); the crossing run runs/crossings-trimcharge-2026-12-24.txt; the planted fault
+       sc2_bridge_reset_lvt refreshed for the new resets.
+   * - G4
+     - The model's non-ideal parts were untested, and the comparator-offset test passed for any
+       offset.
+     - serious
+     - A test with a known answer for each part, tight enough for a factor of 2 or a swapped
+       sign: OTA1's gain curve, settling and slew, the clip, OTA2's gain and load, unit 3, the
+       comparator's offset and hysteresis on a slow ramp, and the noise's RMS and SNDR.
+     - tests/test_model.py (doc/notes/model-typed-figures.md).
+   * - G5
+     - Agreement was blind to the second stage.
+     - serious
+     - The agree bench prints the RMS second-integrator step against the loop equations on the
+       transistors' own bits.
+     - Row agree_step2_loop_error (at most 0.5 %); tests/test_agree.py shows a dead, doubled and
+       sign-flipped unit 3 failing it in the model and on a loop table.
+   * - G6
+     - Unit 3 was 1.24 % weak at tt, and SAC cost up to 3 dB of SNDR at middle levels.
+     - serious
+     - The DAC gate lines of sc2 run over both halves, so that their coupling to the top plates is
+       common mode (doc/notes/unit3-gate-line-coupling.md). model_sac_levels still reads 1.49 to
+       2.12 dB, SAC ahead near -51 dBFS and behind by up to 1.49 dB at -57 to -60 dBFS; in three
+       recorded attempts only OTA1's finite gain moved it below 1 dB in the model
+       (doc/notes/sac-level-sweep-unit3.md, runs/sac-levels-attempts-2026-12-25.txt).
+     - Rows unit3_weight and unit3_weight_mismatch (met), model_sac_levels (unmet, in
+       signoff/pending with its best figure); tests/test_blocks.py and tests/test_model.py.
+   * - G7
+     - Band edges were untested and the 2048-cycle band stopped at bin 13.
+     - serious
+     - Each edge goes to its nearest bin, never below bin 2, and the band used is returned and
+       printed (doc/notes/spectrum-band-edges.md).
+     - tests/test_spectrum.py (tones inside and outside each edge, a low tone kept out) and
+       tests/test_post.py; the transistor tone restated with bins 2 to 14 in the README.
+   * - G8
+     - The model ran on ideal figures when one was missing, the settling time was typed in and
+       OTA2's summing load left parts out.
+     - minor
+     - The loader needs every figure, settle_time comes from the clock generator's run at the
+       corner and load2 from benches/sumload.sp on the block as built.
+     - tests/test_model.py and tests/test_blocks.py, each with a figure removed.
+   * - G9
+     - The drawn sc2 and ota2 are less symmetric than their scripts said.
+     - serious
+     - Open: comes with the drawing of the remaining blocks. The README no longer calls the sides
+       mirrors.
+     - Open, listed in signoff/pending.
+   * - G10
+     - Documents stated figures without their runs.
+     - minor
+     - Every cited CI run's spec table is recorded under runs/ci-DATE-COMMIT.md, the README
+       points to it and is under 300 lines, with the model, forced time points, schematic to
+       extracted and CI history in doc/; the datasheet takes the crossings' worst figures and its
+       pins are the README's.
+     - This table, runs/ci-*.md.
+   * - G11
+     - Overload recovery was not shown.
+     - serious
+     - benches/overload.sp: 1.5 of full scale for 16 cycles, then half scale.
+     - Rows overload_recovery (at most 32 cycles) and decisions_overload at every corner;
+       tests/test_loopcheck_recovery.py and tests/test_post.py.
+   * - G12
+     - CI could not land on a 2-core machine.
+     - serious
+     - Block benches cut (trimcharge one transient, cmfb2's trial step, the comparator search and
+       the clock generator's step), the block runs of the command benches shortened, the
+       unit3_enable_grounded fault moved to a one-corner row, and the overload deck kept short.
+     - The README's CI table with a run pinned to 2 cores; the pending row ci-cpu.

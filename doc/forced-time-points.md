@@ -5,8 +5,8 @@ and a latched StrongARM or NOR latch can land in its other state when a step of 
 a clock edge. Neither has a physical cause, but both put wrong bits into the loop. The
 whole-circuit decks (benches/chip.inc) therefore force time points from XSPICE ticks whose
 bridges set a breakpoint at every edge, in windows that open and close on the real clock
-phases: every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises and from the
-rise of the clock generator's open1 until 1 ns after the strobe falls, every 2 ns
+phases: every 0.1 ns from the clock's fall until 2.5 ns after the strobe rises, every 0.25 ns
+from about 3 ns before the strobe falls until 1 ns after, every 2 ns
 from the clock's rise until 5 ns after the strobe falls, and every 4 ns over the phase edges.
 runs/decision-steps-2026-12-23.txt lists the variants tried and
 runs/decision-steps-2026-12-24.txt one that opened the windows later and failed at ss_cold.
@@ -30,8 +30,11 @@ dcmean cycles, so the ticks do more than bound the step and they stay
 (runs/pacing-sine-2026-12-24.txt).
 
 The window across the strobe fall came last. A step of 0.6 ns across that edge let the NOR latch
-land in its other state in one mismatch sample (doc/notes/comparator-precharge-flip.md). In a
-rerun of that sample's dcmean deck to 131 us (65 cycles, tt, 2026-12-25, ngspice with signoff's
-start-up file, ota2 and sc2 extracted) the window raised the accepted time points from 36879 to
-39579, 567 to 609 a cycle, and the CPU time did not rise beyond the run-to-run spread (575 s
-and 564 s, with other runs beside them).
+land in its other state in mismatch samples (doc/notes/comparator-precharge-flip.md). It opens
+when the clock generator's slow phase-2 node falls below 0.55 of the supply, about 3 ns before
+the strobe falls, and ticks every 0.25 ns until 1 ns after the fall. In a rerun of mismatch
+sample 4's dcmean deck to 97 us (48 cycles, tt, 2026-12-25, ngspice with signoff's start-up
+file, ota2 and sc2 extracted) it raised the accepted time points from 41203 to 43573 (+6 %)
+against the deck of commit 39a8d20. A window from open1's rise (commit c28c166) came too late,
+and a start-up window of phase-edge ticks over the first 12 us (commit 39a8d20) made the
+start-up bench at ff_hot overrun its time-out, so neither stays.

@@ -79,20 +79,8 @@ sample flipped again at the strobe fall after cycle 47, whose decision was on -6
 to 97 us showed one step of 0.6 ns (96.0160 to 96.0166 us) that held open1's whole rise and the
 strobe's whole fall, so the window that open1 was to open came after the flip. The window now
 opens earlier, in the clock's high half, when the slow RC node of the delayed phase 2
-(slowlate2) falls below 0.6 of the supply, a few ns before its sharpener trips and p2d, open1
-and the strobe follow.
-
-## A flip of the latched StrongARM in the start-up
-
-With the strobe-fall ticks in place, the dcmean run at ss_cold gave one wrong decision, in cycle 2:
-a clean decision on -102 mV at 5.0 us turned into a +1 at 5.35 us, in phase 2 with the strobe
-high. A rerun to 6 us with the comparator's nodes saved showed one step of 32 ns (5.319 to
-5.351 us) over which u2 swung from -30 to +78 mV in the start-up transient and la, lb, q and qb
-all changed state, with the tail on and la's only pull-down off. No device can do that in a
-latched StrongARM. The phase-edge ticks (every 4 ns) now also run through the first 12 us after
-the supply is up (benches/chip.inc). Reruns of the dcmean deck to 30 us at ss_cold, tt, ff_hot
-and mismatch samples 1 and 4 then gave no wrong decision in cycles 1 to 13 (2026-12-25); the
-window costs about a tenth more CPU on a dcmean run.
+(slowlate2) falls below 0.55 of the supply, about 3 ns before the strobe falls, since its
+sharpener trips only later and p2d, open1 and the strobe follow.
 Ticks every 0.25 ns (a ring of its own) run from there until 1 ns after the strobe has fallen
 (benches/chip.inc). A rerun of that sample's deck to 97 us then kept every bit through cycle 47,
 with 43573 accepted time points against 41203 for the CI's deck (+6 %); the same window at
@@ -101,3 +89,20 @@ that one sample's first 48 cycles, and on three more flips of the same CI run, a
 fall in the first cycles: dcmean's mismatch sample 7 (cycle 4) and the transfer bench's levels 2
 and 3 (cycle 3). Reruns of those decks to 14 us and 12 us with the new window kept every bit
 (2026-12-25). No whole CI run has yet been made with it.
+
+## A flip of the latched StrongARM in the start-up
+
+With the strobe-fall ticks in place, the dcmean run at ss_cold gave one wrong decision, in cycle 2:
+a clean decision on -102 mV at 5.0 us turned into a +1 at 5.35 us, in phase 2 with the strobe
+high. A rerun to 6 us with the comparator's nodes saved showed one step of 32 ns (5.319 to
+5.351 us) over which u2 swung from -30 to +78 mV in the start-up transient and la, lb, q and qb
+all changed state, with the tail on and la's only pull-down off. No device can do that in a
+latched StrongARM. The phase-edge ticks (every 4 ns) were then run through the first 12 us
+after the supply was up (commit 39a8d20). Reruns of the dcmean deck to 30 us at ss_cold, tt,
+ff_hot and mismatch samples 1 and 4 gave no wrong decision in cycles 1 to 13, but in the CI run
+of 39a8d20 the start-up bench at ff_hot did not finish within its 25 minutes; a rerun of that
+deck to 36 us had taken more than 8 minutes of CPU when it was stopped, against 53 s without
+the window. The window was taken out again. With the strobe-fall window described above and no
+start-up window, a rerun of the ss_cold dcmean deck to 14 us gave no wrong decision in cycles 1
+to 5 (2026-12-25). The flip came from the solver's step, not from the circuit, and another
+trajectory may meet one like it; no whole CI run has yet been made on this state.
