@@ -29,8 +29,8 @@ run at ff_hot, which overran its time-out, and model_sac_levels, which is on the
 The wrong decisions were bits that ngspice flipped in one step across the strobe fall; the
 forced time points now open a window a few ns before that fall, and reruns of the four failing
 decks kept every bit. The start-up window of commit 39a8d20 that slowed the start-up run was
-taken out again (doc/notes/comparator-precharge-flip.md). No whole CI run has yet been made on
-the present decks. Every planted fault was caught. The record holds
+taken out again (doc/notes/comparator-precharge-flip.md); the start-up run at ff_hot then met
+its rows in 5 min (runs/checks-2026-12-25.txt). No whole CI run has yet been made on them. Every planted fault was caught. The record holds
 signoff's spec tables, with each row's worst figure, where it fell and its least and greatest
 value, the value at every corner and sample, and the planted faults. The datasheet gives the
 worst figure of each row once, and which view (model, schematic or extracted) made it.
