@@ -38,7 +38,8 @@ def time_report(log):
 
 
 def minutes(seconds):
-    return f"{int(seconds // 60)} min {int(round(seconds % 60))} s"
+    whole = int(round(seconds))
+    return f"{whole // 60} min {whole % 60} s"
 
 
 def main(clone, log_path, cores, output):

@@ -28,3 +28,8 @@ def test_time_report_without_a_field_fails(line):
     broken = "".join(row + "\n" for row in REPORT.splitlines() if line not in row)
     with pytest.raises(SystemExit):
         ci_record.time_report(broken)
+
+
+def test_minutes_rounds_before_it_splits():
+    assert ci_record.minutes(3659.6) == "61 min 0 s"
+    assert ci_record.minutes(3142.0) == "52 min 22 s"
